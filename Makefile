@@ -17,13 +17,14 @@ build/%.spice: cells/%.sch
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build $*.sch
 	@test -s $@
 
-schematics: $(GENERATED:%=cells/%.sch)
+# The generated schematics are committed, so this runs only when a device list changes
+schematics:
+	for cell in $(GENERATED); do tclsh cells/schematic.tcl cells/$$cell.cell cells/$$cell.sch || exit 1; done
 
-cells/%.sch: cells/%.cell cells/schematic.tcl
-	tclsh cells/schematic.tcl $< $@
-
+# Main job: the front end at typical, then its table of results
 conv: netlists
 	signoff sim signoff/iwafe.toml conv --corner tt
+	@cat build/signoff/iwafe.sim.conv/spec/table.md
 
 test:
 	tclsh tests/all.tcl

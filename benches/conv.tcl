@@ -1,4 +1,4 @@
-# Conversion gain from the conv transient: IF at 30 MHz over the RF pin at 2.40 GHz, one window
+# Conversion gain from a transient: IF at 30 MHz over the RF pin at 2.40 GHz, over one window
 source [file join [file dirname [info script]] .. tcl measure.tcl]
 
 proc conversion_gain {path t0 periods} {

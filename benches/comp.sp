@@ -1,0 +1,21 @@
+* iwafe compression, conversion gain at -33 dBm against -50 dBm
+.include netlist/iwafe.spice
+.param prf=-50 rf_on=1
+.include benches/drive.spice
+
+.control
+option gear reltol=1e-4
+set wr_singlescale
+set wr_vecnames
+
+* Each level writes its own file, removed first, so a failed run can't leave an old one behind
+shell rm -f comp_50.dat comp_33.dat
+tran 4.17p 96.7n 29.5n 4.17p
+wrdata comp_50.dat v(rf) v(ifp) v(ifn)
+destroy all
+alterparam prf=-33
+reset
+tran 4.17p 96.7n 29.5n 4.17p
+wrdata comp_33.dat v(rf) v(ifp) v(ifn)
+.endc
+.end
