@@ -5,7 +5,7 @@ CELLS := iwafe_bias iwafe_lna iwafe_mixer iwafe_ifbuf
 GENERATED := iwafe_bias iwafe_mixer iwafe_ifbuf
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists schematics conv check test signoff clean
+.PHONY: all netlists schematics conv check test signoff review-runs crossings clean
 
 all: conv
 
@@ -25,6 +25,15 @@ schematics:
 conv: netlists
 	signoff sim signoff/iwafe.toml conv --corner tt
 	@cat build/signoff/iwafe.sim.conv/spec/table.md
+
+# Review runs outside CI: the tail share at slow and the interstage step-up at every corner
+review-runs: netlists
+	signoff sim signoff/iwafe.toml tail --corner slow
+	signoff sim signoff/iwafe.toml lna --corner tt,slow,cold,fast
+
+# Each block's shortest benches at the crossings of the specification's ranges, outside CI
+crossings: netlists
+	signoff sim runs/crossings.toml stab s11 nf conv --corner ss_hot_low_wcs,ff_hot_low_bcs,ff_cold_high_bcs
 
 test:
 	tclsh tests/all.tcl

@@ -63,7 +63,9 @@ let gain_plain = db(v(xmix_plain.x)/v(rf_plain))
 let gain_lin_db = gain_lin[4]
 let gain_plain_db = gain_plain[4]
 let interstage_gain_db = gain_lin_db - gain_plain_db
-print gain_lin_db gain_plain_db interstage_gain_db
+let d1_over_gate = mag(v(d1_lin) / v(xlna.g1))
+let d1_over_gate_center = d1_over_gate[4]
+print gain_lin_db gain_plain_db interstage_gain_db d1_over_gate_center
 .endc
 
 .end
