@@ -1,13 +1,13 @@
 # Conversion gain from a transient: IF at 30 MHz over the RF pin at 2.40 GHz, over one window
 source [file join [file dirname [info script]] .. tcl measure.tcl]
 
-proc conversion_gain {path t0 periods} {
+proc conversion_gain {path t0 periods {rf_column v(rf)}} {
     set table [measure::read_table $path]
     set times [dict get $table time]
     set t1 [expr {$t0 + $periods / 30e6}]
     set differential [lmap p [dict get $table v(ifp)] n [dict get $table v(ifn)] {expr {$p - $n}}]
     set if_amplitude [measure::tone $times $differential 30e6 $t0 $t1]
-    set rf_amplitude [measure::tone $times [dict get $table v(rf)] 2.40e9 $t0 $t1]
+    set rf_amplitude [measure::tone $times [dict get $table $rf_column] 2.40e9 $t0 $t1]
     return [list $rf_amplitude $if_amplitude [measure::db [expr {$if_amplitude / $rf_amplitude}]]]
 }
 

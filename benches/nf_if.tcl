@@ -1,5 +1,5 @@
 # Front-end noise figure to the IF from the nf_if held-state table and conversion transient
-source [file join [file dirname [info script]] .. tcl measure.tcl]
+source [file join [file dirname [info script]] conv.tcl]
 
 namespace eval nf_if {
     variable source_ohms 50.0
@@ -7,13 +7,8 @@ namespace eval nf_if {
 
 # Conversion gain, source EMF at 2.40 GHz to the differential IF at 30 MHz
 proc nf_if::conversion_gain {path t0 periods} {
-    set table [measure::read_table $path]
-    set times [dict get $table time]
-    set t1 [expr {$t0 + $periods / 30e6}]
-    set differential [lmap p [dict get $table v(ifp)] n [dict get $table v(ifn)] {expr {$p - $n}}]
-    set if_amplitude [measure::tone $times $differential 30e6 $t0 $t1]
-    set emf_amplitude [measure::tone $times [dict get $table v(rf_source)] 2.40e9 $t0 $t1]
-    return [expr {$if_amplitude / [measure::positive $emf_amplitude "EMF amplitude"]}]
+    lassign [::conversion_gain $path $t0 $periods v(rf_source)] emf_amplitude if_amplitude
+    return [expr {$if_amplitude / $emf_amplitude}]
 }
 
 # One held state, noise powers per hertz referred to the source EMF

@@ -114,6 +114,16 @@ proc friis::budget {values} {
 
 # Table
 
+# One table line for each key that the typical column holds
+proc friis::rows {layout tt slow} {
+    foreach {key label scale format} $layout {
+        if {![dict exists $tt $key]} {
+            continue
+        }
+        row $label {*}[lmap column [list $tt $slow] {format $format [expr {[dict get $column $key] * $scale}]}]
+    }
+}
+
 proc friis::row {label tt slow} {
     puts [format "%-30s %10s %10s" $label $tt $slow]
 }
@@ -148,16 +158,7 @@ proc friis::main {arguments} {
 
     row term tt slow
     row [string repeat - 30] [string repeat - 10] [string repeat - 10]
-    foreach {key label scale format} $terms {
-        if {![dict exists $values(tt) $key]} {
-            continue
-        }
-        set cells {}
-        foreach name {tt slow} {
-            lappend cells [format $format [expr {[dict get $values($name) $key] * $scale}]]
-        }
-        row $label {*}$cells
-    }
+    rows $terms $values(tt) $values(slow)
     row [string repeat - 30] [string repeat - 10] [string repeat - 10]
 
     set outputs {
@@ -169,16 +170,7 @@ proc friis::main {arguments} {
         a3_volts       "A3 at rf pin (mV)"     1e3 %.1f
         iip3_dbm       "IIP3 at rf pin (dBm)"  1   %.2f
     }
-    foreach {key label scale format} $outputs {
-        if {![dict exists $result(tt) $key]} {
-            continue
-        }
-        set cells {}
-        foreach name {tt slow} {
-            lappend cells [format $format [expr {[dict get $result($name) $key] * $scale}]]
-        }
-        row $label {*}$cells
-    }
+    rows $outputs $result(tt) $result(slow)
 }
 
 # --mixer-noise F takes the double-sideband noise factor of the mixer and IF
