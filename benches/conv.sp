@@ -16,13 +16,15 @@ let sink_margin_v = @n.xfe.xcore.xmix.xmqa.nsg13_lv_nmos[vds] - @n.xfe.xcore.xmi
 let m1_margin_v = @n.xfe.xcore.xlna.xm1.nsg13_lv_nmos[vds] - @n.xfe.xcore.xlna.xm1.nsg13_lv_nmos[vdss]
 let m2_margin_v = @n.xfe.xcore.xlna.xm2.nsg13_lv_nmos[vds] - @n.xfe.xcore.xlna.xm2.nsg13_lv_nmos[vdss]
 let follower_sink_margin_v = @n.xfe.xcore.xbuf.xmkp.nsg13_lv_nmos[vds] - @n.xfe.xcore.xbuf.xmkp.nsg13_lv_nmos[vdss]
+let vlo_source_margin_v = abs(@n.xfe.xcore.xbias.xmpl.nsg13_lv_pmos[vds]) - abs(@n.xfe.xcore.xbias.xmpl.nsg13_lv_pmos[vdss])
+let vcg_source_margin_v = abs(@n.xfe.xcore.xbias.xmpv.nsg13_lv_pmos[vds]) - abs(@n.xfe.xcore.xbias.xmpv.nsg13_lv_pmos[vdss])
 let vlo_below_vdd_v = v(vdd) - v(xfe.xcore.vlo)
 let vcg_below_vdd_v = v(vdd) - v(xfe.xcore.vcg)
 let x_v = v(xfe.xcore.xmix.x)
 let if_common_v = v(ifp)
 let iref_v = v(iref)
 print m5_margin_v m1m_margin_v m2m_margin_v quad_margin_v sink_margin_v m1_margin_v m2_margin_v follower_sink_margin_v
-print vlo_below_vdd_v vcg_below_vdd_v x_v if_common_v iref_v
+print vlo_source_margin_v vcg_source_margin_v vlo_below_vdd_v vcg_below_vdd_v x_v if_common_v iref_v
 
 * 30 ns settling, then two whole IF periods
 tran 4.17p 96.7n 29.5n 4.17p

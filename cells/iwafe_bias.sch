@@ -38,105 +38,105 @@ C {lab_pin.sym} 940 0 0 0 {name=l19 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 980 30 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 0 0 1 {name=l21 sig_type=std_logic lab=vss}
 T {1:1 copy of iref into the cascode bias diode} 900 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=Mpc0 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=Mpc0 l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+as=2.88e-12 ad=2.88e-12 ps=1.744e-05 pd=1.744e-05}
 C {lab_pin.sym} 1460 30 0 1 {name=l22 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1420 0 0 0 {name=l23 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1460 -30 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 0 0 1 {name=l25 sig_type=std_logic lab=vdd}
 T {one fifth of Mp0, sets vpc a Vdsat below the mirror} 1380 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=Mp0 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=Mp0 l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05}
+as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05}
 C {lab_pin.sym} 1940 30 0 1 {name=l26 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 1900 0 0 0 {name=l27 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1940 -30 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1940 0 0 1 {name=l29 sig_type=std_logic lab=vdd}
 T {PMOS reference, 50 uA} 1860 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=Mp0c l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=Mp0c l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05}
+as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05}
 C {lab_pin.sym} 2420 30 0 1 {name=l30 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 2380 0 0 0 {name=l31 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 2420 -30 0 1 {name=l32 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 2420 0 0 1 {name=l33 sig_type=std_logic lab=vdd}
 T {cascode, its drain feeds the mirror gate} 2340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=Mpm l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=Mpm l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05}
+as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05}
 C {lab_pin.sym} 20 270 0 1 {name=l34 sig_type=std_logic lab=pm}
 C {lab_pin.sym} -20 240 0 0 {name=l35 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 210 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 240 0 1 {name=l37 sig_type=std_logic lab=vdd}
 T {50 uA into the M1m replica} -60 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 240 0 0 {name=Mpmc l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 240 0 0 {name=Mpmc l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05}
+as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05}
 C {lab_pin.sym} 500 270 0 1 {name=l38 sig_type=std_logic lab=vmir}
 C {lab_pin.sym} 460 240 0 0 {name=l39 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 500 210 0 1 {name=l40 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 500 240 0 1 {name=l41 sig_type=std_logic lab=vdd}
 T {cascode} 420 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 240 0 0 {name=Mpq l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 240 0 0 {name=Mpq l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05}
+as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05}
 C {lab_pin.sym} 980 270 0 1 {name=l42 sig_type=std_logic lab=pq}
 C {lab_pin.sym} 940 240 0 0 {name=l43 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 980 210 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 240 0 1 {name=l45 sig_type=std_logic lab=vdd}
 T {50 uA into the sink replica} 900 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 240 0 0 {name=Mpqc l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 240 0 0 {name=Mpqc l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05}
+as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05}
 C {lab_pin.sym} 1460 270 0 1 {name=l46 sig_type=std_logic lab=vq}
 C {lab_pin.sym} 1420 240 0 0 {name=l47 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1460 210 0 1 {name=l48 sig_type=std_logic lab=pq}
 C {lab_pin.sym} 1460 240 0 1 {name=l49 sig_type=std_logic lab=vdd}
 T {cascode} 1380 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 240 0 0 {name=Mps l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 240 0 0 {name=Mps l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05}
+as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05}
 C {lab_pin.sym} 1940 270 0 1 {name=l50 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 1900 240 0 0 {name=l51 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1940 210 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1940 240 0 1 {name=l53 sig_type=std_logic lab=vdd}
 T {50 uA into the follower sink replica} 1860 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 240 0 0 {name=Mpsc l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 240 0 0 {name=Mpsc l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05}
+as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05}
 C {lab_pin.sym} 2420 270 0 1 {name=l54 sig_type=std_logic lab=vsf}
 C {lab_pin.sym} 2380 240 0 0 {name=l55 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 2420 210 0 1 {name=l56 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 2420 240 0 1 {name=l57 sig_type=std_logic lab=vdd}
 T {cascode} 2340 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=Mpg l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=Mpg l=1u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.28e-12 ad=6.08e-12 ps=4.364e-05 pd=3.504e-05}
+as=1.944e-11 ad=1.824e-11 ps=0.0001137 pd=0.0001051}
 C {lab_pin.sym} 20 510 0 1 {name=l58 sig_type=std_logic lab=pg}
 C {lab_pin.sym} -20 480 0 0 {name=l59 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 450 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 480 0 1 {name=l61 sig_type=std_logic lab=vdd}
 T {80 uA into the LNA replica, 3.6 mA in M1 at typical} -60 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 480 0 0 {name=Mpgc l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 480 0 0 {name=Mpgc l=0.5u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.28e-12 ad=6.08e-12 ps=4.364e-05 pd=3.504e-05}
+as=1.944e-11 ad=1.824e-11 ps=0.0001137 pd=0.0001051}
 C {lab_pin.sym} 500 510 0 1 {name=l62 sig_type=std_logic lab=rg}
 C {lab_pin.sym} 460 480 0 0 {name=l63 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 500 450 0 1 {name=l64 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 500 480 0 1 {name=l65 sig_type=std_logic lab=vdd}
 T {cascode} 420 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 480 0 0 {name=Mpl l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 480 0 0 {name=Mpl l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05}
+as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05}
 C {lab_pin.sym} 980 510 0 1 {name=l66 sig_type=std_logic lab=vlo}
 C {lab_pin.sym} 940 480 0 0 {name=l67 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 980 450 0 1 {name=l68 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 480 0 1 {name=l69 sig_type=std_logic lab=vdd}
 T {50 uA into the quad replica} 900 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 480 0 0 {name=Mpv l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 480 0 0 {name=Mpv l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05}
+as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05}
 C {lab_pin.sym} 1460 510 0 1 {name=l70 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 1420 480 0 0 {name=l71 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1460 450 0 1 {name=l72 sig_type=std_logic lab=vdd}
@@ -170,10 +170,10 @@ C {lab_pin.sym} 460 720 0 0 {name=l85 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 500 750 0 1 {name=l86 sig_type=std_logic lab=sc}
 C {lab_pin.sym} 500 720 0 1 {name=l87 sig_type=std_logic lab=vss}
 T {one finger of M5, 1:10} 420 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 720 0 0 {name=Rc w=1u l=23u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 960 720 0 0 {name=Rc w=1u l=21u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 690 0 0 {name=l88 sig_type=std_logic lab=sc}
 C {lab_pin.sym} 960 750 0 0 {name=l89 sig_type=std_logic lab=vss}
-T {6 kohm, sets X near 0.3 V} 900 770 0 0 0.2 0.2 {}
+T {5.5 kohm, sets X near 0.28 V and leaves the vcg source in saturation at cold} 900 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 720 0 0 {name=Mrl l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05}
@@ -182,10 +182,10 @@ C {lab_pin.sym} 1420 720 0 0 {name=l91 sig_type=std_logic lab=vlo}
 C {lab_pin.sym} 1460 750 0 1 {name=l92 sig_type=std_logic lab=sl}
 C {lab_pin.sym} 1460 720 0 1 {name=l93 sig_type=std_logic lab=vss}
 T {one quad finger} 1380 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1920 720 0 0 {name=Rl w=1u l=23u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1920 720 0 0 {name=Rl w=1u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 690 0 0 {name=l94 sig_type=std_logic lab=sl}
 C {lab_pin.sym} 1920 750 0 0 {name=l95 sig_type=std_logic lab=vss}
-T {6 kohm, sets the quad tails near 0.3 V} 1860 770 0 0 0.2 0.2 {}
+T {5 kohm, sets the quad tails near 0.25 V and vlo 0.15 V under vdd at cold} 1860 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 720 0 0 {name=Mrq l=0.26u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05}

@@ -104,33 +104,33 @@ C {sg13g2_pr/cap_cpara.sym} 1920 480 0 0 {name=Cwtb model=cparasitic C=15f spice
 C {lab_pin.sym} 1920 450 0 0 {name=l54 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 1920 510 0 0 {name=l55 sig_type=std_logic lab=vss}
 T {tail B routing} 1860 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 480 0 0 {name=Mq1 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 480 0 0 {name=Mq1 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05}
+as=7.2e-12 ad=5.7e-12 ps=4.288e-05 pd=3.228e-05}
 C {lab_pin.sym} 2420 450 0 1 {name=l56 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2380 480 0 0 {name=l57 sig_type=std_logic lab=glp}
 C {lab_pin.sym} 2420 510 0 1 {name=l58 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 2420 480 0 1 {name=l59 sig_type=std_logic lab=vss}
-T {short channel for fast switching at 0.3 mA crossing} 2340 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=Mq2 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+T {short channel, 10 uA/um at the 0.3 mA crossing as in the vlo replica} 2340 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=Mq2 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05}
+as=7.2e-12 ad=5.7e-12 ps=4.288e-05 pd=3.228e-05}
 C {lab_pin.sym} 20 690 0 1 {name=l60 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 720 0 0 {name=l61 sig_type=std_logic lab=gln}
 C {lab_pin.sym} 20 750 0 1 {name=l62 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 20 720 0 1 {name=l63 sig_type=std_logic lab=vss}
 T {pair A} -60 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 720 0 0 {name=Mq3 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 720 0 0 {name=Mq3 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05}
+as=7.2e-12 ad=5.7e-12 ps=4.288e-05 pd=3.228e-05}
 C {lab_pin.sym} 500 690 0 1 {name=l64 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 460 720 0 0 {name=l65 sig_type=std_logic lab=gln}
 C {lab_pin.sym} 500 750 0 1 {name=l66 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 500 720 0 1 {name=l67 sig_type=std_logic lab=vss}
 T {pair B} 420 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 720 0 0 {name=Mq4 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 720 0 0 {name=Mq4 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05}
+as=7.2e-12 ad=5.7e-12 ps=4.288e-05 pd=3.228e-05}
 C {lab_pin.sym} 980 690 0 1 {name=l68 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 940 720 0 0 {name=l69 sig_type=std_logic lab=glp}
 C {lab_pin.sym} 980 750 0 1 {name=l70 sig_type=std_logic lab=tb}

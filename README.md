@@ -3,17 +3,17 @@
 iwafe is the receive front end of a 2.4 GHz ISM radio on IHP SG13G2. A cascode LNA with a series
 interstage inductor drives a micromixer, whose Gilbert quad switches at 2.37 GHz and hands a
 30 MHz differential IF to a pair of source followers. Every transistor is sg13_lv, the supply is
-1.08 to 1.32 V and the temperature -40 to 85 C. At typical it draws 8.6 mW and converts with
-18.8 dB of voltage gain from the RF pin to the IF.
+1.08 to 1.32 V and the temperature -40 to 85 C. At typical it draws 8.8 mW and converts with
+19.2 dB of voltage gain from the RF pin to the IF.
 
 ```
- rf --Lg--+ gate   iwafe_lna                      iwafe_mixer                     iwafe_ifbuf
-          Cblk--M1 (CS) --d1--Lin--s2-- M2 (CG) --lna_out--Cc--X--+ M5 (CG) --Rp,Ct--> tail A
-                |                         gate at vdd    |        + M1m diode   Cm     |  Gilbert
-               Ls                                       Ld       + M2m mirror --Rp,Ct--> tail B quad
-                                                         |                              |
-                                                        vdd       rppd loads, IF cap --> followers --> ifp, ifn
-   iref --> iwafe_bias: cascode PMOS mirrors into replicas --> vg vcg vmir vlo vq vsf
+            +--------------------+           +-------------------------+     +-------------+
+ rf --Lg--> | iwafe_lna          | lna_out   | iwafe_mixer             |     | iwafe_ifbuf |
+            | M1 (CS) -Lin- M2   |---------->| CG/CS input, Rp and Ct, |---->| source      |--> ifp, ifn
+            | (CG, gate at vdd)  |   Ld to   | Gilbert quad, rppd loads|     | followers   |
+            +--------------------+   vdd     +-------------------------+     +-------------+
+               Ls to vss                        ^ lop, lon (AC coupled)
+ iref --> iwafe_bias --> vg, vcg, vmir, vlo, vq, vsf
 ```
 
 The four coils (Lg 6.4 nH, Ls 1.5 nH, Lin 3 nH, Ld 6.8 nH, each with a Q of 12 at 2.44 GHz) sit
@@ -28,19 +28,19 @@ yet, and the Verilog-A model is not built, so its rows have no figure.
 
 | row | limit | tt | slow | cold | fast | worst |
 |---|---|---|---|---|---|---|
-| conversion gain, -50 dBm (dB) | at least 14 | 18.76 | 15.51 | 19.61 | 21.62 | 15.51 |
-| compression, -33 against -50 dBm (dB) | at most 1 | 0.026 | 0.020 | 0.044 | 0.041 | 0.044 |
-| LNA noise figure, 2.40 to 2.48 GHz (dB) | at most 5 | 2.22 | 2.93 | 1.96 | 1.60 | 2.93 |
-| S11, 2.40 to 2.48 GHz (dB) | at most -7 | -28.4 | -17.8 | -18.8 | -18.8 | -17.8 |
+| conversion gain, -50 dBm (dB) | at least 14 | 19.19 | 16.08 | 20.12 | 21.99 | 16.08 |
+| compression, -33 against -50 dBm (dB) | at most 1 | 0.027 | 0.020 | 0.048 | 0.043 | 0.048 |
+| LNA noise figure, 2.40 to 2.48 GHz (dB) | at most 5 | 2.20 | 2.90 | 1.93 | 1.59 | 2.90 |
+| S11, 2.40 to 2.48 GHz (dB) | at most -7 | -29.7 | -18.3 | -19.3 | -18.5 | -18.3 |
 | LNA stability factor mu, 0.1 to 10 GHz | above 1 | 1.386 | 1.409 | 1.355 | 1.352 | 1.352 |
-| supply power (mW) | at most 15 | 8.57 | | | | 8.57 |
+| supply power (mW) | at most 15 | 8.83 | | | | 8.83 |
 | cascade IIP3 (dBm), model | at least -22 | | | | | not built |
 | model against transistor gain (dB) | at most 1 | | | | | not built |
-| interstage gain over the plain cascode (dB), stretch | at least 1.5 | 3.12 | | | | 3.12 |
+| interstage gain over the plain cascode (dB), stretch | at least 1.5 | 3.15 | | | | 3.15 |
 | LNA IIP3 (dBm), model, stretch | at least -12 | | | | | not built |
-| IF offset, 12 mismatch samples (mV), reported | | -4.6 to 8.9 (mean and 3 sigma) | | | | |
-| front-end noise figure to the IF, SSB (dB), reported | | 8.69 | 10.55 | 7.99 | 7.14 | |
-| front-end noise figure to the IF, DSB (dB), reported | | 5.55 | 7.40 | 4.83 | 4.05 | |
+| IF offset, 12 mismatch samples (mV), reported | | -4.8 to 9.0 (mean 2.1, and 3 sigma) | | | | |
+| front-end noise figure to the IF, SSB (dB), reported | | 8.54 | 10.29 | 7.84 | 7.05 | |
+| front-end noise figure to the IF, DSB (dB), reported | | 5.40 | 7.13 | 4.68 | 3.96 | |
 
 The front-end noise figure is an estimate. ngspice has no periodic noise analysis and its devices
 are silent in transient, so benches/nf_if.sp takes .noise with the quad held in each LO state,
@@ -52,8 +52,8 @@ simulation:
 
 | figure | budget tt | schematic tt | budget slow | schematic slow |
 |---|---|---|---|---|
-| conversion gain (dB) | 18.66 | 18.76 | 16.16 | 15.51 |
-| noise figure to lna_out (dB) | 3.23 | 2.22 | 4.43 | 2.93 |
+| conversion gain (dB) | 18.66 | 19.19 | 16.16 | 16.08 |
+| noise figure to lna_out (dB) | 3.23 | 2.20 | 4.43 | 2.90 |
 | cascade IIP3 at the rf pin (dBm) | -17.9 | model not built | -16.9 | model not built |
 
 The simulated LNA noise is lower than the budget because the input uses a higher-Q match than the
