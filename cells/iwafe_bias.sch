@@ -53,7 +53,7 @@ C {lab_pin.sym} 1940 30 0 1 {name=l26 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 1900 0 0 0 {name=l27 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1940 -30 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1940 0 0 1 {name=l29 sig_type=std_logic lab=vdd}
-T {PMOS reference, 50 uA} 1860 50 0 0 0.2 0.2 {}
+T {PMOS reference, 50 uA, wide for a low Vdsat at cold} 1860 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=Mp0c l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 980 510 0 1 {name=l66 sig_type=std_logic lab=vlo}
 C {lab_pin.sym} 940 480 0 0 {name=l67 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 980 450 0 1 {name=l68 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 480 0 1 {name=l69 sig_type=std_logic lab=vdd}
-T {50 uA into the quad replica} 900 530 0 0 0.2 0.2 {}
+T {50 uA into the quad replica, 28 mV above Vdsat at cold} 900 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 480 0 0 {name=Mpv l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 1460 510 0 1 {name=l70 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} 1420 480 0 0 {name=l71 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1460 450 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 480 0 1 {name=l73 sig_type=std_logic lab=vdd}
-T {50 uA into the M5 replica} 1380 530 0 0 0.2 0.2 {}
+T {50 uA into the M5 replica, 27 mV above Vdsat at cold} 1380 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 480 0 0 {name=Mrg l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}

@@ -52,3 +52,11 @@ and the replica's larger Vds. It is fed with 80 uA now, which gives 3.72 mA at t
 `ac lin 2` returned a single point, a control-section `save` before `noise` aborted the analysis
 while ngspice still exited 0, and a one-point `noise` wrote no integrated plot. The bench uses
 three-point sweeps, saves nothing before `noise`, and always asks for two points or more.
+
+## Bias sources for vcg and vlo in triode at cold
+
+Once conv printed their margins, the PMOS sources of vcg and vlo sat 23 and 41 mV inside the
+triode region at cold (Vds - Vdsat), because vcg and vlo come within 0.17 V of vdd there. The
+PMOS mirror is now three times wider, the quad is 30 um so that it matches the vlo replica's
+current density at the LO crossing, and the replica resistors are 5 kohm (vlo) and 5.5 kohm (vcg).
+Both sources now have 27 to 28 mV of margin at cold.
