@@ -26,11 +26,11 @@ xbias vdd 0 iref vg vcg vmir vlo vq vsf iwafe_bias
 * with Lin
 vsource_lin source_lin 0 dc 0 ac 1
 rsource_lin source_lin rf_lin 50
-xlg_lin rf_lin gate_lin coil l=6.4n
-xls_lin src_lin 0 coil l=1.5n
-xlin d1_lin s2_lin coil l=3n
+xlg_lin rf_lin gate_lin coil l={coil_lg}
+xls_lin src_lin 0 coil l={coil_ls}
+xlin d1_lin s2_lin coil l={coil_lin}
 vsupply_lin vdd vdd_lin 0
-xld_lin vdd_lin out_lin coil l=6.8n
+xld_lin vdd_lin out_lin coil l={coil_ld}
 xlna vdd_lin 0 gate_lin src_lin d1_lin s2_lin out_lin vg vcas iwafe_lna
 rlop_lin lop_lin 0 50
 rlon_lin lon_lin 0 50
@@ -39,10 +39,10 @@ xmix_lin vdd 0 out_lin lop_lin lon_lin mixp_lin mixn_lin vcg vmir vlo vq iwafe_m
 * without Lin
 vsource_plain source_plain 0 dc 0 ac 1
 rsource_plain source_plain rf_plain 50
-xlg_plain rf_plain gate_plain coil l=6.4n
-xls_plain src_plain 0 coil l=1.5n
+xlg_plain rf_plain gate_plain coil l={coil_lg}
+xls_plain src_plain 0 coil l={coil_ls}
 vsupply_plain vdd vdd_plain 0
-xld_plain vdd_plain out_plain coil l=6.8n
+xld_plain vdd_plain out_plain coil l={coil_ld}
 xplain vdd_plain 0 gate_plain src_plain mid_plain out_plain vg vcas lna_plain
 rlop_plain lop_plain 0 50
 rlon_plain lon_plain 0 50

@@ -8,10 +8,10 @@ iref vdd iref 50u
 xbias vdd 0 iref vg vcg vmir vlo vq vsf iwafe_bias
 
 * LNA and its coils
-xlg rf gate coil l=6.4n
-xls source 0 coil l=1.5n
-xlin d1 s2 coil l=3n
-xld vdd lna_out coil l=6.8n
+xlg rf gate coil l={coil_lg}
+xls source 0 coil l={coil_ls}
+xlin d1 s2 coil l={coil_lin}
+xld vdd lna_out coil l={coil_ld}
 xlna vdd 0 gate source d1 s2 lna_out vg vdd iwafe_lna
 
 * ports

@@ -9,10 +9,10 @@ rlop lop 0 50
 rlon lon 0 50
 
 * iwafe_core laid out again with an ammeter between the LNA and the mixer
-xlg rf gate coil l=6.4n
-xls source 0 coil l=1.5n
-xlin d1 s2 coil l=3n
-xld vdd lna_out coil l=6.8n
+xlg rf gate coil l={coil_lg}
+xls source 0 coil l={coil_ls}
+xlin d1 s2 coil l={coil_lin}
+xld vdd lna_out coil l={coil_ld}
 xbias vdd 0 iref vg vcg vmir vlo vq vsf iwafe_bias
 xlna vdd 0 gate source d1 s2 lna_drain vg vdd iwafe_lna
 vsense lna_drain lna_out 0

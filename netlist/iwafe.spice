@@ -4,8 +4,8 @@
 
 .subckt iwafe vdd vss iref rf lop lon ifp ifn
 xcore vdd vss iref gate source d1 s2 lna_out lop lon ifp ifn iwafe_core
-xlg rf gate coil l=6.4n
-xls source vss coil l=1.5n
-xlin d1 s2 coil l=3n
-xld vdd lna_out coil l=6.8n
+xlg rf gate coil l={coil_lg}
+xls source vss coil l={coil_ls}
+xlin d1 s2 coil l={coil_lin}
+xld vdd lna_out coil l={coil_ld}
 .ends iwafe
