@@ -4,8 +4,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := iwafe_bias iwafe_lna iwafe_mixer iwafe_ifbuf
 GENERATED := iwafe_bias iwafe_mixer iwafe_ifbuf
 NETLISTS := $(CELLS:%=build/%.spice)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all netlists schematics conv check test signoff review-runs crossings clean
+.PHONY: all netlists layouts schematics conv check test signoff review-runs crossings clean
 
 all: conv
 
@@ -15,6 +17,14 @@ netlists: $(NETLISTS)
 build/%.spice: cells/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build $*.sch
+	@test -s $@
+
+layouts: $(LAYOUTS)
+
+# Each layout script runs from the project root and writes build/layout/NAME.mag and NAME.gds
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@
 
 # The generated schematics are committed, so this runs only when a device list changes
