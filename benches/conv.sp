@@ -6,25 +6,49 @@
 .control
 option gear reltol=1e-4
 
-* headroom at the operating point
+* Saturation margins, Vds - Vdsat, at the operating point (LO at its crossing)
 op
+let m1_margin_v = @n.xfe.xcore.xlna.xm1.nsg13_lv_nmos[vds] - @n.xfe.xcore.xlna.xm1.nsg13_lv_nmos[vdss]
+let m2_margin_v = @n.xfe.xcore.xlna.xm2.nsg13_lv_nmos[vds] - @n.xfe.xcore.xlna.xm2.nsg13_lv_nmos[vdss]
 let m5_margin_v = @n.xfe.xcore.xmix.xm5.nsg13_lv_nmos[vds] - @n.xfe.xcore.xmix.xm5.nsg13_lv_nmos[vdss]
 let m1m_margin_v = @n.xfe.xcore.xmix.xm1m.nsg13_lv_nmos[vds] - @n.xfe.xcore.xmix.xm1m.nsg13_lv_nmos[vdss]
 let m2m_margin_v = @n.xfe.xcore.xmix.xm2m.nsg13_lv_nmos[vds] - @n.xfe.xcore.xmix.xm2m.nsg13_lv_nmos[vdss]
-let quad_margin_v = @n.xfe.xcore.xmix.xmq1.nsg13_lv_nmos[vds] - @n.xfe.xcore.xmix.xmq1.nsg13_lv_nmos[vdss]
-let sink_margin_v = @n.xfe.xcore.xmix.xmqa.nsg13_lv_nmos[vds] - @n.xfe.xcore.xmix.xmqa.nsg13_lv_nmos[vdss]
-let m1_margin_v = @n.xfe.xcore.xlna.xm1.nsg13_lv_nmos[vds] - @n.xfe.xcore.xlna.xm1.nsg13_lv_nmos[vdss]
-let m2_margin_v = @n.xfe.xcore.xlna.xm2.nsg13_lv_nmos[vds] - @n.xfe.xcore.xlna.xm2.nsg13_lv_nmos[vdss]
-let follower_sink_margin_v = @n.xfe.xcore.xbuf.xmkp.nsg13_lv_nmos[vds] - @n.xfe.xcore.xbuf.xmkp.nsg13_lv_nmos[vdss]
-let vlo_source_margin_v = abs(@n.xfe.xcore.xbias.xmpl.nsg13_lv_pmos[vds]) - abs(@n.xfe.xcore.xbias.xmpl.nsg13_lv_pmos[vdss])
-let vcg_source_margin_v = abs(@n.xfe.xcore.xbias.xmpv.nsg13_lv_pmos[vds]) - abs(@n.xfe.xcore.xbias.xmpv.nsg13_lv_pmos[vdss])
+let mq1_margin_v = @n.xfe.xcore.xmix.xmq1.nsg13_lv_nmos[vds] - @n.xfe.xcore.xmix.xmq1.nsg13_lv_nmos[vdss]
+let mq2_margin_v = @n.xfe.xcore.xmix.xmq2.nsg13_lv_nmos[vds] - @n.xfe.xcore.xmix.xmq2.nsg13_lv_nmos[vdss]
+let mq3_margin_v = @n.xfe.xcore.xmix.xmq3.nsg13_lv_nmos[vds] - @n.xfe.xcore.xmix.xmq3.nsg13_lv_nmos[vdss]
+let mq4_margin_v = @n.xfe.xcore.xmix.xmq4.nsg13_lv_nmos[vds] - @n.xfe.xcore.xmix.xmq4.nsg13_lv_nmos[vdss]
+let mqa_margin_v = @n.xfe.xcore.xmix.xmqa.nsg13_lv_nmos[vds] - @n.xfe.xcore.xmix.xmqa.nsg13_lv_nmos[vdss]
+let mqb_margin_v = @n.xfe.xcore.xmix.xmqb.nsg13_lv_nmos[vds] - @n.xfe.xcore.xmix.xmqb.nsg13_lv_nmos[vdss]
+let msp_margin_v = @n.xfe.xcore.xbuf.xmsp.nsg13_lv_nmos[vds] - @n.xfe.xcore.xbuf.xmsp.nsg13_lv_nmos[vdss]
+let msn_margin_v = @n.xfe.xcore.xbuf.xmsn.nsg13_lv_nmos[vds] - @n.xfe.xcore.xbuf.xmsn.nsg13_lv_nmos[vdss]
+let mkp_margin_v = @n.xfe.xcore.xbuf.xmkp.nsg13_lv_nmos[vds] - @n.xfe.xcore.xbuf.xmkp.nsg13_lv_nmos[vdss]
+let mkn_margin_v = @n.xfe.xcore.xbuf.xmkn.nsg13_lv_nmos[vds] - @n.xfe.xcore.xbuf.xmkn.nsg13_lv_nmos[vdss]
+let mn1_margin_v = @n.xfe.xcore.xbias.xmn1.nsg13_lv_nmos[vds] - @n.xfe.xcore.xbias.xmn1.nsg13_lv_nmos[vdss]
+let mn2_margin_v = @n.xfe.xcore.xbias.xmn2.nsg13_lv_nmos[vds] - @n.xfe.xcore.xbias.xmn2.nsg13_lv_nmos[vdss]
+let mnl_margin_v = @n.xfe.xcore.xbias.xmnl.nsg13_lv_nmos[vds] - @n.xfe.xcore.xbias.xmnl.nsg13_lv_nmos[vdss]
+let mp0_margin_v = abs(@n.xfe.xcore.xbias.xmp0.nsg13_lv_pmos[vds]) - abs(@n.xfe.xcore.xbias.xmp0.nsg13_lv_pmos[vdss])
+let mp0c_margin_v = abs(@n.xfe.xcore.xbias.xmp0c.nsg13_lv_pmos[vds]) - abs(@n.xfe.xcore.xbias.xmp0c.nsg13_lv_pmos[vdss])
+let mpm_margin_v = abs(@n.xfe.xcore.xbias.xmpm.nsg13_lv_pmos[vds]) - abs(@n.xfe.xcore.xbias.xmpm.nsg13_lv_pmos[vdss])
+let mpmc_margin_v = abs(@n.xfe.xcore.xbias.xmpmc.nsg13_lv_pmos[vds]) - abs(@n.xfe.xcore.xbias.xmpmc.nsg13_lv_pmos[vdss])
+let mpq_margin_v = abs(@n.xfe.xcore.xbias.xmpq.nsg13_lv_pmos[vds]) - abs(@n.xfe.xcore.xbias.xmpq.nsg13_lv_pmos[vdss])
+let mps_margin_v = abs(@n.xfe.xcore.xbias.xmps.nsg13_lv_pmos[vds]) - abs(@n.xfe.xcore.xbias.xmps.nsg13_lv_pmos[vdss])
+let mpsc_margin_v = abs(@n.xfe.xcore.xbias.xmpsc.nsg13_lv_pmos[vds]) - abs(@n.xfe.xcore.xbias.xmpsc.nsg13_lv_pmos[vdss])
+let mpg_margin_v = abs(@n.xfe.xcore.xbias.xmpg.nsg13_lv_pmos[vds]) - abs(@n.xfe.xcore.xbias.xmpg.nsg13_lv_pmos[vdss])
+let mpv_margin_v = abs(@n.xfe.xcore.xbias.xmpv.nsg13_lv_pmos[vds]) - abs(@n.xfe.xcore.xbias.xmpv.nsg13_lv_pmos[vdss])
+compose margins values $&m1_margin_v $&m2_margin_v $&m5_margin_v $&m1m_margin_v $&m2m_margin_v $&mq1_margin_v $&mq2_margin_v $&mq3_margin_v $&mq4_margin_v $&mqa_margin_v $&mqb_margin_v $&msp_margin_v $&msn_margin_v $&mkp_margin_v $&mkn_margin_v $&mn1_margin_v $&mn2_margin_v $&mnl_margin_v $&mp0_margin_v $&mp0c_margin_v $&mpm_margin_v $&mpmc_margin_v $&mpq_margin_v $&mps_margin_v $&mpsc_margin_v $&mpg_margin_v $&mpv_margin_v
+let bias_margin_v = vecmin(margins)
+print m1_margin_v m2_margin_v m5_margin_v m1m_margin_v m2m_margin_v mq1_margin_v mq2_margin_v mq3_margin_v
+print mq4_margin_v mqa_margin_v mqb_margin_v msp_margin_v msn_margin_v mkp_margin_v mkn_margin_v mn1_margin_v
+print mn2_margin_v mnl_margin_v mp0_margin_v mp0c_margin_v mpm_margin_v mpmc_margin_v mpq_margin_v
+print mps_margin_v mpsc_margin_v mpg_margin_v mpv_margin_v
+print bias_margin_v
 let vlo_below_vdd_v = v(vdd) - v(xfe.xcore.vlo)
 let vcg_below_vdd_v = v(vdd) - v(xfe.xcore.vcg)
 let x_v = v(xfe.xcore.xmix.x)
+let tail_v = v(xfe.xcore.xmix.ta)
 let if_common_v = v(ifp)
 let iref_v = v(iref)
-print m5_margin_v m1m_margin_v m2m_margin_v quad_margin_v sink_margin_v m1_margin_v m2_margin_v follower_sink_margin_v
-print vlo_source_margin_v vcg_source_margin_v vlo_below_vdd_v vcg_below_vdd_v x_v if_common_v iref_v
+print vlo_below_vdd_v vcg_below_vdd_v x_v tail_v if_common_v iref_v
 
 * 30 ns settling, then two whole IF periods
 tran 4.17p 96.7n 29.5n 4.17p

@@ -1,69 +1,199 @@
-# Front-end noise figure to the IF from the nf_if held-state table and conversion transient
+# Front-end noise figure to the IF from the nf_if held-state noise tables and conversion transient
 source [file join [file dirname [info script]] conv.tcl]
 
 namespace eval nf_if {
     variable source_ohms 50.0
+
+    # Instances after the switches: their noise reaches the IF without conversion
+    variable after_switches {
+        xfe.xcore.xbuf.*
+        xfe.xcore.xmix.xrldp xfe.xcore.xmix.xrldn
+        xfe.xcore.xbias.xmps xfe.xcore.xbias.xmpsc xfe.xcore.xbias.xmrs
+    }
+
+    # Groups for the breakdown, first match wins
+    variable groups {
+        tail_sinks {xfe.xcore.xmix.xmqa xfe.xcore.xmix.xmqb xfe.xcore.xmix.xrsa xfe.xcore.xmix.xrsb}
+        loads {xfe.xcore.xmix.xrldp xfe.xcore.xmix.xrldn}
+        followers {xfe.xcore.xbuf.*}
+        returns {xfe.xcore.xmix.xrpa xfe.xcore.xmix.xrpb}
+        mixer_input {xfe.xcore.xmix.xm5 xfe.xcore.xmix.xm1m xfe.xcore.xmix.xm2m xfe.xcore.xmix.xrm}
+        quad {xfe.xcore.xmix.xmq1 xfe.xcore.xmix.xmq2 xfe.xcore.xmix.xmq3 xfe.xcore.xmix.xmq4}
+        lo_bias {xfe.xcore.xmix.xrlp xfe.xcore.xmix.xrln}
+        lna {xfe.xcore.xlna.* xfe.xlg xfe.xls xfe.xlin xfe.xld}
+        bias {xfe.xcore.xbias.*}
+        mims {xfe.xcore.*.xc*}
+    }
 }
 
-# Conversion gain, source EMF at 2.40 GHz to the differential IF at 30 MHz
-proc nf_if::conversion_gain {path t0 periods} {
-    lassign [::conversion_gain $path $t0 $periods v(rf_source)] emf_amplitude if_amplitude
-    return [expr {$if_amplitude / $emf_amplitude}]
+proc nf_if::matches {instance patterns} {
+    foreach pattern $patterns {
+        if {[string match $pattern $instance]} {
+            return 1
+        }
+    }
+    return 0
 }
 
-# One held state, noise powers per hertz referred to the source EMF
-# direct_share is the part of the whole IF noise, source included, that
-# arrives without conversion.
-proc nf_if::state_noise {signal image direct ratio gain} {
+proc nf_if::group {instance} {
+    variable groups
+    dict for {name patterns} $groups {
+        if {[matches $instance $patterns]} {
+            return $name
+        }
+    }
+    error "noise generator of $instance belongs to no group"
+}
+
+# Instance of a generator vector, e.g. onoise_n.xfe.xcore.xmix.xmqa.nsg13_lv_nmos_idid
+proc nf_if::instance {vector} {
+    if {![regexp {^onoise_[a-z]+\.(.+)\.[^.]+$} $vector -> instance]} {
+        error "not a noise generator: $vector"
+    }
+    return $instance
+}
+
+# One noise spectrum table, wrdata of the whole spectrum plot
+# The kit's OSDI devices also carry a line for the whole device, which is
+# wrong, so a vector is dropped where others extend its name by _SOURCE and
+# only the named sources are added in squares.
+proc nf_if::read_spectrum {path} {
+    set columns [measure::read_columns $path {[fio]*}]
+    set names [dict keys $columns]
+    foreach needed {frequency inoise_spectrum onoise_spectrum} {
+        if {$needed ni $names} {
+            error "$path: no column $needed"
+        }
+    }
+    set vectors {}
+    foreach {name values} $columns {
+        if {[string match onoise_?*.* $name]} {
+            lappend vectors $name
+        }
+    }
+    if {[llength $vectors] == 0} {
+        error "$path: no noise generators (noise needs a pts_per_summary argument)"
+    }
+    set parents [dict create]
+    foreach name $vectors {
+        set stem $name
+        while {[regexp {^(.+)_[^_.]+$} $stem -> stem]} {
+            dict set parents $stem 1
+        }
+    }
+
+    set points [llength [dict get $columns frequency]]
+    set powers [dict create]
+    foreach {name values} $columns {
+        if {![string match onoise_?*.* $name] || [dict exists $parents $name]} {
+            continue
+        }
+        set instance [instance $name]
+        if {![dict exists $powers $instance]} {
+            dict set powers $instance [lrepeat $points 0.0]
+        }
+        set sums {}
+        foreach sum [dict get $powers $instance] value $values {
+            lappend sums [expr {$sum + $value ** 2}]
+        }
+        dict set powers $instance $sums
+    }
+
+    # The named sources must make up the total
+    set totals [dict get $columns onoise_spectrum]
+    for {set point 0} {$point < $points} {incr point} {
+        set sum 0.0
+        dict for {instance values} $powers {
+            set sum [expr {$sum + [lindex $values $point]}]
+        }
+        set total [measure::positive [lindex $totals $point] "total output noise"]
+        if {abs($sum / $total ** 2 - 1.0) > 0.01} {
+            error "$path: generators add to [format %.4g [expr {sqrt($sum)}]] V/rtHz, total is $total"
+        }
+    }
+    return [dict create \
+        frequency [dict get $columns frequency] \
+        gain [lmap out $totals in [dict get $columns inoise_spectrum] {
+            expr {$out / [measure::positive $in "input noise"]}
+        }] \
+        powers $powers]
+}
+
+proc nf_if::point {spectrum frequency} {
+    set index 0
+    foreach value [dict get $spectrum frequency] {
+        if {abs($value / $frequency - 1.0) < 1e-6} {
+            return $index
+        }
+        incr index
+    }
+    error "no point at $frequency Hz"
+}
+
+# One held state, noise powers per hertz referred to the source EMF, by instance
+proc nf_if::state_noise {rf if gain} {
     variable source_ohms
-    set signal [measure::positive $signal "signal input noise"]
-    set image [measure::positive $image "image input noise"]
-    set direct [measure::positive $direct "direct IF noise"]
-    set ratio [measure::positive $ratio "image ratio"]
+    variable after_switches
     set gain [measure::positive $gain "conversion gain"]
+    set signal [point $rf 2.40e9]
+    set image [point $rf 2.34e9]
+    set signal_gain [lindex [dict get $rf gain] $signal]
+    set ratio [expr {[lindex [dict get $rf gain] $image] / $signal_gain}]
+    set if_point [point $if 30e6]
+
+    set referred [dict create]
+    dict for {instance values} [dict get $rf powers] {
+        if {![matches $instance $after_switches]} {
+            dict set referred $instance \
+                [expr {([lindex $values $signal] + [lindex $values $image]) / $signal_gain ** 2}]
+        }
+    }
+    dict for {instance values} [dict get $if powers] {
+        if {[matches $instance $after_switches]} {
+            dict set referred $instance [expr {[lindex $values $if_point] / $gain ** 2}]
+        }
+    }
 
     set source [expr {4.0 * $measure::boltzmann * 290.0 * $source_ohms}]
-    set pre [expr {$source * (1.0 + $ratio ** 2) + $signal ** 2 + ($ratio * $image) ** 2}]
-    set direct_referred [expr {($direct / $gain) ** 2}]
-    set total [expr {$pre + $direct_referred}]
+    set added 0.0
+    dict for {instance power} $referred {
+        set added [expr {$added + $power}]
+    }
+    set total [expr {$source * (1.0 + $ratio ** 2) + $added}]
     return [dict create \
         ssb [expr {$total / $source}] \
         dsb [expr {$total / $source / (1.0 + $ratio ** 2)}] \
-        pre [expr {$pre / $source}] \
-        direct_share [expr {$direct_referred / $total}]]
+        ratio $ratio \
+        added $added \
+        referred $referred]
 }
 
 # Both held states, averaged
 # The LO spends half of each period in either state, so the noise factors are
 # averaged rather than the worse one taken.
-proc nf_if::estimate {held_path conv_path} {
-    set held [measure::read_table $held_path]
-    foreach column {inoise_signal inoise_image onoise_direct image_ratio} {
-        if {![dict exists $held $column]} {
-            error "$held_path: no column $column"
+proc nf_if::estimate {folder} {
+    set gain [lindex [::conversion_gain [file join $folder nf_if_conv.dat] 30e-9 2 v(rf_source)] 2]
+    set gain [expr {10.0 ** ($gain / 20.0)}]
+    set result [dict create gain $gain ssb 0.0 dsb 0.0 ratio 0.0]
+    set shares [dict create]
+    foreach state {1 2} {
+        set rf [read_spectrum [file join $folder nf_if_rf_$state]]
+        set if [read_spectrum [file join $folder nf_if_if_$state]]
+        set noise [state_noise $rf $if $gain]
+        dict set result ssb_state$state [dict get $noise ssb]
+        foreach key {ssb dsb ratio} {
+            dict set result $key [expr {[dict get $result $key] + [dict get $noise $key] / 2.0}]
+        }
+        dict for {instance power} [dict get $noise referred] {
+            set name [group $instance]
+            set share [expr {$power / [dict get $noise added] / 2.0}]
+            if {[dict exists $shares $name]} {
+                set share [expr {$share + [dict get $shares $name]}]
+            }
+            dict set shares $name $share
         }
     }
-    set states [llength [dict get $held inoise_signal]]
-    if {$states != 2} {
-        error "$held_path: $states held states, 2 expected"
-    }
-
-    set gain [conversion_gain $conv_path 30e-9 2]
-    set result [dict create gain $gain]
-    foreach key {ssb dsb pre direct_share ratio} {
-        dict set result $key 0.0
-    }
-    set index 0
-    foreach signal [dict get $held inoise_signal] image [dict get $held inoise_image] \
-            direct [dict get $held onoise_direct] ratio [dict get $held image_ratio] {
-        incr index
-        set state [state_noise $signal $image $direct $ratio $gain]
-        dict set result ssb_state$index [dict get $state ssb]
-        dict for {key value} $state {
-            dict set result $key [expr {[dict get $result $key] + $value / $states}]
-        }
-        dict set result ratio [expr {[dict get $result ratio] + $ratio / $states}]
-    }
+    dict set result shares $shares
     return $result
 }
 
@@ -72,15 +202,14 @@ proc nf_if::factor_db {factor} {
 }
 
 if {[info script] eq $::argv0} {
-    set result [nf_if::estimate \
-        [file join $env(SIGNOFF_DIR) nf_if_held.dat] \
-        [file join $env(SIGNOFF_DIR) nf_if_conv.dat]]
+    set result [nf_if::estimate $env(SIGNOFF_DIR)]
     measure::report nf_ssb_db [nf_if::factor_db [dict get $result ssb]]
     measure::report nf_dsb_db [nf_if::factor_db [dict get $result dsb]]
     measure::report nf_ssb_state1_db [nf_if::factor_db [dict get $result ssb_state1]]
     measure::report nf_ssb_state2_db [nf_if::factor_db [dict get $result ssb_state2]]
-    measure::report nf_pre_db [nf_if::factor_db [dict get $result pre]]
-    measure::report direct_share [dict get $result direct_share]
     measure::report image_ratio [dict get $result ratio]
     measure::report conv_gain_emf_db [measure::db [dict get $result gain]]
+    dict for {group share} [dict get $result shares] {
+        measure::report share_$group $share
+    }
 }

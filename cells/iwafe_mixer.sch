@@ -85,7 +85,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05}
 C {lab_pin.sym} 500 450 0 1 {name=l44 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 460 480 0 0 {name=l45 sig_type=std_logic lab=vq}
-C {lab_pin.sym} 500 510 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 510 0 1 {name=l46 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 500 480 0 1 {name=l47 sig_type=std_logic lab=vss}
 T {0.6 mA, 12 times the vq replica} 420 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 480 0 0 {name=Mqb l=0.26u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -93,90 +93,98 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05}
 C {lab_pin.sym} 980 450 0 1 {name=l48 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 940 480 0 0 {name=l49 sig_type=std_logic lab=vq}
-C {lab_pin.sym} 980 510 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 510 0 1 {name=l50 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 980 480 0 1 {name=l51 sig_type=std_logic lab=vss}
 T {matches Mqa} 900 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1440 480 0 0 {name=Cwta model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1440 450 0 0 {name=l52 sig_type=std_logic lab=ta}
+C {sg13g2_pr/rppd.sym} 1440 480 0 0 {name=Rsa w=12u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1440 450 0 0 {name=l52 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 1440 510 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {tail A routing} 1380 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1920 480 0 0 {name=Cwtb model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1920 450 0 0 {name=l54 sig_type=std_logic lab=tb}
+T {about 220 ohm, 12 times the replica's width} 1380 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1920 480 0 0 {name=Rsb w=12u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1920 450 0 0 {name=l54 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1920 510 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {tail B routing} 1860 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 480 0 0 {name=Mq1 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+T {matches Rsa} 1860 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 480 0 0 {name=Cwta model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 2400 450 0 0 {name=l56 sig_type=std_logic lab=ta}
+C {lab_pin.sym} 2400 510 0 0 {name=l57 sig_type=std_logic lab=vss}
+T {tail A routing} 2340 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 720 0 0 {name=Cwtb model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 0 690 0 0 {name=l58 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 0 750 0 0 {name=l59 sig_type=std_logic lab=vss}
+T {tail B routing} -60 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 720 0 0 {name=Mq1 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=7.2e-12 ad=5.7e-12 ps=4.288e-05 pd=3.228e-05}
-C {lab_pin.sym} 2420 450 0 1 {name=l56 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2380 480 0 0 {name=l57 sig_type=std_logic lab=glp}
-C {lab_pin.sym} 2420 510 0 1 {name=l58 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 2420 480 0 1 {name=l59 sig_type=std_logic lab=vss}
-T {short channel, 10 uA/um at the 0.3 mA crossing as in the vlo replica} 2340 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=Mq2 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 500 690 0 1 {name=l60 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 460 720 0 0 {name=l61 sig_type=std_logic lab=glp}
+C {lab_pin.sym} 500 750 0 1 {name=l62 sig_type=std_logic lab=ta}
+C {lab_pin.sym} 500 720 0 1 {name=l63 sig_type=std_logic lab=vss}
+T {short channel, 10 uA/um at the 0.3 mA crossing as in the vlo replica} 420 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 720 0 0 {name=Mq2 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=7.2e-12 ad=5.7e-12 ps=4.288e-05 pd=3.228e-05}
-C {lab_pin.sym} 20 690 0 1 {name=l60 sig_type=std_logic lab=outn}
-C {lab_pin.sym} -20 720 0 0 {name=l61 sig_type=std_logic lab=gln}
-C {lab_pin.sym} 20 750 0 1 {name=l62 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 20 720 0 1 {name=l63 sig_type=std_logic lab=vss}
-T {pair A} -60 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 720 0 0 {name=Mq3 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 980 690 0 1 {name=l64 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 940 720 0 0 {name=l65 sig_type=std_logic lab=gln}
+C {lab_pin.sym} 980 750 0 1 {name=l66 sig_type=std_logic lab=ta}
+C {lab_pin.sym} 980 720 0 1 {name=l67 sig_type=std_logic lab=vss}
+T {pair A} 900 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 720 0 0 {name=Mq3 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=7.2e-12 ad=5.7e-12 ps=4.288e-05 pd=3.228e-05}
-C {lab_pin.sym} 500 690 0 1 {name=l64 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 460 720 0 0 {name=l65 sig_type=std_logic lab=gln}
-C {lab_pin.sym} 500 750 0 1 {name=l66 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 500 720 0 1 {name=l67 sig_type=std_logic lab=vss}
-T {pair B} 420 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 720 0 0 {name=Mq4 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1460 690 0 1 {name=l68 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1420 720 0 0 {name=l69 sig_type=std_logic lab=gln}
+C {lab_pin.sym} 1460 750 0 1 {name=l70 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 1460 720 0 1 {name=l71 sig_type=std_logic lab=vss}
+T {pair B} 1380 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 720 0 0 {name=Mq4 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=7.2e-12 ad=5.7e-12 ps=4.288e-05 pd=3.228e-05}
-C {lab_pin.sym} 980 690 0 1 {name=l68 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 940 720 0 0 {name=l69 sig_type=std_logic lab=glp}
-C {lab_pin.sym} 980 750 0 1 {name=l70 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 980 720 0 1 {name=l71 sig_type=std_logic lab=vss}
-T {pair B} 900 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 720 0 0 {name=Clp w=20u l=20u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 1440 690 0 0 {name=l72 sig_type=std_logic lab=lop}
-C {lab_pin.sym} 1440 750 0 0 {name=l73 sig_type=std_logic lab=glp}
-T {0.6 pF, LO loss under 1 dB into the quad gates} 1380 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1920 720 0 0 {name=Cln w=20u l=20u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 1920 690 0 0 {name=l74 sig_type=std_logic lab=lon}
-C {lab_pin.sym} 1920 750 0 0 {name=l75 sig_type=std_logic lab=gln}
-T {matches Clp} 1860 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 720 0 0 {name=Rlp w=0.5u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 690 0 0 {name=l76 sig_type=std_logic lab=vlo}
+C {lab_pin.sym} 1940 690 0 1 {name=l72 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1900 720 0 0 {name=l73 sig_type=std_logic lab=glp}
+C {lab_pin.sym} 1940 750 0 1 {name=l74 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 1940 720 0 1 {name=l75 sig_type=std_logic lab=vss}
+T {pair B} 1860 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 720 0 0 {name=Clp w=20u l=20u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 2400 690 0 0 {name=l76 sig_type=std_logic lab=lop}
 C {lab_pin.sym} 2400 750 0 0 {name=l77 sig_type=std_logic lab=glp}
-T {2.6 kohm, time constant 1.6 ns with Clp} 2340 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 960 0 0 {name=Rln w=0.5u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 930 0 0 {name=l78 sig_type=std_logic lab=vlo}
+T {0.6 pF, LO loss under 1 dB into the quad gates} 2340 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 960 0 0 {name=Cln w=20u l=20u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 0 930 0 0 {name=l78 sig_type=std_logic lab=lon}
 C {lab_pin.sym} 0 990 0 0 {name=l79 sig_type=std_logic lab=gln}
-T {matches Rlp} -60 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 480 960 0 0 {name=Cwlp model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 480 930 0 0 {name=l80 sig_type=std_logic lab=glp}
-C {lab_pin.sym} 480 990 0 0 {name=l81 sig_type=std_logic lab=vss}
-T {LO route to Mq1 and Mq4} 420 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 960 0 0 {name=Cwln model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 960 930 0 0 {name=l82 sig_type=std_logic lab=gln}
-C {lab_pin.sym} 960 990 0 0 {name=l83 sig_type=std_logic lab=vss}
-T {LO route to Mq2 and Mq3} 900 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1440 960 0 0 {name=Rldp w=2u l=3.2u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1440 930 0 0 {name=l84 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1440 990 0 0 {name=l85 sig_type=std_logic lab=outp}
-T {about 450 ohm load at 0.6 mA} 1380 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1920 960 0 0 {name=Rldn w=2u l=3.2u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1920 930 0 0 {name=l86 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1920 990 0 0 {name=l87 sig_type=std_logic lab=outn}
-T {matches Rldp} 1860 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 960 0 0 {name=Cif w=25u l=25u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 2400 930 0 0 {name=l88 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2400 990 0 0 {name=l89 sig_type=std_logic lab=outn}
-T {0.9 pF across the loads, pole near 190 MHz} 2340 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=Cwop model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l90 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 0 1230 0 0 {name=l91 sig_type=std_logic lab=vss}
-T {IF routing} -60 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 480 1200 0 0 {name=Cwon model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 480 1170 0 0 {name=l92 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 480 1230 0 0 {name=l93 sig_type=std_logic lab=vss}
-T {IF routing} 420 1250 0 0 0.2 0.2 {}
+T {matches Clp} -60 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 480 960 0 0 {name=Rlp w=0.5u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 480 930 0 0 {name=l80 sig_type=std_logic lab=vlo}
+C {lab_pin.sym} 480 990 0 0 {name=l81 sig_type=std_logic lab=glp}
+T {2.6 kohm, time constant 1.6 ns with Clp} 420 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 960 0 0 {name=Rln w=0.5u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 930 0 0 {name=l82 sig_type=std_logic lab=vlo}
+C {lab_pin.sym} 960 990 0 0 {name=l83 sig_type=std_logic lab=gln}
+T {matches Rlp} 900 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1440 960 0 0 {name=Cwlp model=cparasitic C=25f spiceprefix=X}
+C {lab_pin.sym} 1440 930 0 0 {name=l84 sig_type=std_logic lab=glp}
+C {lab_pin.sym} 1440 990 0 0 {name=l85 sig_type=std_logic lab=vss}
+T {LO route to Mq1 and Mq4} 1380 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1920 960 0 0 {name=Cwln model=cparasitic C=25f spiceprefix=X}
+C {lab_pin.sym} 1920 930 0 0 {name=l86 sig_type=std_logic lab=gln}
+C {lab_pin.sym} 1920 990 0 0 {name=l87 sig_type=std_logic lab=vss}
+T {LO route to Mq2 and Mq3} 1860 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 960 0 0 {name=Rldp w=2u l=3.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 930 0 0 {name=l88 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2400 990 0 0 {name=l89 sig_type=std_logic lab=outp}
+T {about 450 ohm load at 0.6 mA} 2340 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=Rldn w=2u l=3.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1170 0 0 {name=l90 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 1230 0 0 {name=l91 sig_type=std_logic lab=outn}
+T {matches Rldp} -60 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 480 1200 0 0 {name=Cif w=25u l=25u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 480 1170 0 0 {name=l92 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 480 1230 0 0 {name=l93 sig_type=std_logic lab=outn}
+T {0.9 pF across the loads, pole near 190 MHz} 420 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 960 1200 0 0 {name=Cwop model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 960 1170 0 0 {name=l94 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 960 1230 0 0 {name=l95 sig_type=std_logic lab=vss}
+T {IF routing} 900 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1440 1200 0 0 {name=Cwon model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1440 1170 0 0 {name=l96 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1440 1230 0 0 {name=l97 sig_type=std_logic lab=vss}
+T {IF routing} 1380 1250 0 0 0.2 0.2 {}

@@ -44,7 +44,9 @@ proc measure::numbers {values what} {
 
 # Reading wrdata tables
 
-proc measure::read_table {path} {
+# Header words that do not match starts continue the name before them, for
+# vector names that hold spaces (ngspice's noise generators).
+proc measure::read_columns {path {starts *}} {
     variable number_pattern
     if {![file isfile $path]} {
         error "no such table: $path"
@@ -57,18 +59,19 @@ proc measure::read_table {path} {
     if {[string trim [lindex $lines 0]] eq ""} {
         error "empty table: $path"
     }
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set names {}
+    foreach word [regexp -all -inline {\S+} [lindex $lines 0]] {
+        if {[string match $starts $word] || [llength $names] == 0} {
+            if {[regexp $number_pattern $word]} {
+                error "$path: header is missing (first line is data), set wr_vecnames"
+            }
+            lappend names $word
+        } else {
+            lset names end "[lindex $names end] $word"
+        }
+    }
     if {[llength $names] < 2} {
         error "$path: header holds fewer than two vectors"
-    }
-    foreach name $names {
-        if {[regexp $number_pattern $name]} {
-            error "$path: header is missing (first line is data), set wr_vecnames"
-        }
-        if {[info exists seen($name)]} {
-            error "$path: vector \"$name\" appears twice (complex data or no wr_singlescale)"
-        }
-        set seen($name) 1
     }
 
     # Columns
@@ -105,11 +108,23 @@ proc measure::read_table {path} {
         error "$path: $rows data rows, at least 2 are needed"
     }
 
-    set table [dict create]
+    set result {}
     set column 0
     foreach name $names {
-        dict set table $name $columns($column)
+        lappend result $name $columns($column)
         incr column
+    }
+    return $result
+}
+
+# A name twice means complex data or a missing wr_singlescale
+proc measure::read_table {path} {
+    set table [dict create]
+    foreach {name values} [read_columns $path] {
+        if {[dict exists $table $name]} {
+            error "$path: vector \"$name\" appears twice (complex data or no wr_singlescale)"
+        }
+        dict set table $name $values
     }
     return $table
 }
