@@ -1,28 +1,29 @@
 * iwafe front-end noise figure to the IF, estimated from held LO states
 *
 * ngspice has no periodic noise analysis and its devices are silent in
-* transient, so this is an estimate. With the quad held in one LO state,
-* .noise gives each generator's density at the mixer output at the signal
-* (2.40 GHz) and image (2.34 GHz) frequencies, and at the IF output at 30 MHz.
-* benches/nf_if.tcl counts every generator once: those ahead of the switches
-* (LNA, coils, mixer input, Rp, tail sinks, quad, bias) by their RF densities,
-* which the LO converts like the signal, and those after them (loads,
-* followers) by their density at the IF. Noise folded down from the odd LO
-* harmonics and the switches' own noise near the LO crossings are not in it.
-* The IF load stands for the next stage, so it is made noiseless.
+* transient, so this is an estimate. With the quad held in either LO state,
+* .noise gives the density at the mixer output at the signal (2.40 GHz) and
+* image (2.34 GHz) frequencies, which the LO converts like the signal. With
+* all four switches held off, nothing ahead of them reaches the outputs, so
+* the same analysis gives the noise of the loads and followers alone: at RF it
+* is taken off the converted terms, and at the IF (30 MHz) it is the noise that
+* arrives without conversion. benches/nf_if.tcl adds these, so every generator
+* counts once. Noise folded down from the odd LO harmonics and the switches'
+* own noise near the LO crossings are not in it. The IF load stands for the
+* next stage, so it is made noiseless.
 
 .include netlist/iwafe.spice
 
-* hold is the LO amplitude that reaches the quad gates
-.param prf=-50 rf_on=1 hold=0.42 hold_ohms=1
+* hold_p and hold_n set the quad gates about vlo, 0.42 V being the LO amplitude there
+.param prf=-50 rf_on=1 hold_p=0.42 hold_n=-0.42 hold_ohms=1
 .include benches/drive.spice
 
 * Quad gate holds
 * The LO is AC coupled, so DC on lop and lon cannot hold the quad. The holds
 * drive the gate nets through hold_ohms, which the transient raises to 1 Tohm
 * to let the LO run.
-bhold_p hold_p 0 v = v(xfe.xcore.vlo) + {hold}
-bhold_n hold_n 0 v = v(xfe.xcore.vlo) - {hold}
+bhold_p hold_p 0 v = v(xfe.xcore.vlo) + {hold_p}
+bhold_n hold_n 0 v = v(xfe.xcore.vlo) + {hold_n}
 rhold_p hold_p xfe.xcore.xmix.glp {hold_ohms} noisy=0
 rhold_n hold_n xfe.xcore.xmix.gln {hold_ohms} noisy=0
 
@@ -30,13 +31,21 @@ rhold_n hold_n xfe.xcore.xmix.gln {hold_ohms} noisy=0
 set wr_singlescale
 set wr_vecnames
 
-* Held states, glp high then gln high
+* Held states: glp high, gln high, both off
 * Each noise run writes the spectrum plot, then the integrated plot on top of it
-set state = 0
-foreach hold 0.42 -0.42
-  let state_number = $state + 1
-  set state = $&state_number
-  alterparam hold = $hold
+foreach state 1 2 3
+  if $state = 1
+    alterparam hold_p = 0.42
+    alterparam hold_n = -0.42
+  end
+  if $state = 2
+    alterparam hold_p = -0.42
+    alterparam hold_n = 0.42
+  end
+  if $state = 3
+    alterparam hold_p = -0.42
+    alterparam hold_n = -0.42
+  end
   reset
   alter vrf acmag=1
   alter rrf noisy=0
