@@ -2,10 +2,14 @@
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := iwafe_bias iwafe_lna iwafe_mixer iwafe_ifbuf
-GENERATED := iwafe_bias iwafe_mixer iwafe_ifbuf
+GENERATED := iwafe_bias iwafe_mixer
 NETLISTS := $(CELLS:%=build/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
+
+# The layout scripts call KLayout's Python to add layers that Magic leaves out
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 
 .PHONY: all netlists layouts schematics conv check test signoff review-runs crossings clean
 
@@ -19,11 +23,17 @@ build/%.spice: cells/%.sch
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build $*.sch
 	@test -s $@
 
-layouts: $(LAYOUTS)
+layouts: $(LAYOUTS) build/iwafe_core.spice
+
+# The core as LVS sees it: the hand-written level without its wire estimates
+build/iwafe_core.spice: netlist/iwafe_core.spice
+	@mkdir -p build
+	grep -v '^xwire_' $< >$@
 
 # Each layout script runs from the project root and writes build/layout/NAME.mag and NAME.gds
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@
 
@@ -48,7 +58,7 @@ crossings: netlists
 test:
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layouts
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \

@@ -8,8 +8,8 @@ LNA interstage gain, Lin against the same cascode without it, 2.40 to 2.48 GHz
 xcblk g1 gate cap_cmim w=63e-6 l=63e-6 m=1
 xrg vg g1 vss rppd w=0.5e-6 l=19.2e-6 m=1 b=0
 xcex g1 source cap_cmim w=17e-6 l=17e-6 m=1
-xm1 mid g1 source vss sg13_lv_nmos w=48u l=0.13u ng=12 m=4 as=10.32p ad=9.12p ps=61.16u pd=52.56u rfmode=1
-xm2 out vcas mid vss sg13_lv_nmos w=48u l=0.13u ng=12 m=4 as=10.32p ad=9.12p ps=61.16u pd=52.56u rfmode=1
+xm1 mid g1 source vss sg13_lv_nmos w=4u l=0.13u ng=1 m=48 rfmode=1
+xm2 out vcas mid vss sg13_lv_nmos w=4u l=0.13u ng=1 m=48 rfmode=1
 xcbyp vcas vss cap_cmim w=52e-6 l=52e-6 m=1
 xrd vdd out vss rppd w=2e-6 l=2.6e-6 m=1 b=0
 xcwg g1 vss cparasitic c=15f

@@ -1,5 +1,6 @@
 * iwafe LNA noise figure to lna_out, mixer attached, quad held in each LO state
 .include netlist/iwafe.spice
+.include benches/saturation.spice
 
 * hold is the LO amplitude that reaches the quad gates
 .param hold=0.42
@@ -31,10 +32,10 @@ let four_k_t0_rs = 4 * 1.380649e-23 * 290 * 50
 
 * State 1: glp high, Mq1 and Mq4 on
 op
-let mq1_state1_ua = @n.xfe.xcore.xmix.xmq1.nsg13_lv_nmos[ids] * 1e6
-let mq2_state1_ua = @n.xfe.xcore.xmix.xmq2.nsg13_lv_nmos[ids] * 1e6
-let mq3_state1_ua = @n.xfe.xcore.xmix.xmq3.nsg13_lv_nmos[ids] * 1e6
-let mq4_state1_ua = @n.xfe.xcore.xmix.xmq4.nsg13_lv_nmos[ids] * 1e6
+let mq1_state1_ua = @n.xsat_mq1.xm.nsg13_lv_nmos[ids] * 1e6
+let mq2_state1_ua = @n.xsat_mq2.xm.nsg13_lv_nmos[ids] * 1e6
+let mq3_state1_ua = @n.xsat_mq3.xm.nsg13_lv_nmos[ids] * 1e6
+let mq4_state1_ua = @n.xsat_mq4.xm.nsg13_lv_nmos[ids] * 1e6
 print mq1_state1_ua mq2_state1_ua mq3_state1_ua mq4_state1_ua
 
 * noise writes the spectrum plot, then the integrated plot on top of it
@@ -48,10 +49,10 @@ set state1_plot = $curplot
 alterparam hold = -0.42
 reset
 op
-let mq1_state2_ua = @n.xfe.xcore.xmix.xmq1.nsg13_lv_nmos[ids] * 1e6
-let mq2_state2_ua = @n.xfe.xcore.xmix.xmq2.nsg13_lv_nmos[ids] * 1e6
-let mq3_state2_ua = @n.xfe.xcore.xmix.xmq3.nsg13_lv_nmos[ids] * 1e6
-let mq4_state2_ua = @n.xfe.xcore.xmix.xmq4.nsg13_lv_nmos[ids] * 1e6
+let mq1_state2_ua = @n.xsat_mq1.xm.nsg13_lv_nmos[ids] * 1e6
+let mq2_state2_ua = @n.xsat_mq2.xm.nsg13_lv_nmos[ids] * 1e6
+let mq3_state2_ua = @n.xsat_mq3.xm.nsg13_lv_nmos[ids] * 1e6
+let mq4_state2_ua = @n.xsat_mq4.xm.nsg13_lv_nmos[ids] * 1e6
 print mq1_state2_ua mq2_state2_ua mq3_state2_ua mq4_state2_ua
 
 noise v(xfe.lna_out) vrf lin 5 2.40e9 2.48e9

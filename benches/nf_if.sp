@@ -57,9 +57,11 @@ foreach state 1 2 3
   wrdata nf_if_rf_$state all
 
   * Two points, since with one ngspice writes no integrated plot
-  noise v(ifp, ifn) vrf lin 2 30e6 31e6 1
-  setplot previous
-  wrdata nf_if_if_$state all
+  if $state = 3
+    noise v(ifp, ifn) vrf lin 2 30e6 31e6 1
+    setplot previous
+    wrdata nf_if_if_$state all
+  end
 end
 
 * Conversion gain, LO running

@@ -4,25 +4,18 @@ source [file join [file dirname [info script]] conv.tcl]
 namespace eval nf_if {
     variable source_ohms 50.0
 
-    # Instances after the switches: their noise reaches the IF without conversion
-    variable after_switches {
-        xfe.xcore.xbuf.*
-        xfe.xcore.xmix.xrldp xfe.xcore.xmix.xrldn
-        xfe.xcore.xbias.xmps xfe.xcore.xbias.xmpsc xfe.xcore.xbias.xmrs
-    }
-
-    # Groups for the breakdown, first match wins
+    # Groups for the breakdown, first match wins. Extraction renames the
+    # devices, so there only the blocks are told apart.
     variable groups {
         tail_sinks {xfe.xcore.xmix.xmqa xfe.xcore.xmix.xmqb xfe.xcore.xmix.xrsa xfe.xcore.xmix.xrsb}
         loads {xfe.xcore.xmix.xrldp xfe.xcore.xmix.xrldn}
-        followers {xfe.xcore.xbuf.*}
         returns {xfe.xcore.xmix.xrpa xfe.xcore.xmix.xrpb}
         mixer_input {xfe.xcore.xmix.xm5 xfe.xcore.xmix.xm1m xfe.xcore.xmix.xm2m xfe.xcore.xmix.xrm}
         quad {xfe.xcore.xmix.xmq1 xfe.xcore.xmix.xmq2 xfe.xcore.xmix.xmq3 xfe.xcore.xmix.xmq4}
-        lo_bias {xfe.xcore.xmix.xrlp xfe.xcore.xmix.xrln}
+        mixer_other {xfe.xcore.xmix.*}
+        followers {xfe.xcore.xbuf.*}
         lna {xfe.xcore.xlna.* xfe.xlg xfe.xls xfe.xlin xfe.xld}
         bias {xfe.xcore.xbias.*}
-        mims {xfe.xcore.*.xc*}
     }
 }
 
@@ -130,27 +123,38 @@ proc nf_if::point {spectrum frequency} {
     error "no point at $frequency Hz"
 }
 
-# One held state, noise powers per hertz referred to the source EMF, by instance
-proc nf_if::state_noise {rf if gain} {
+# Noise power per hertz of each instance at one point of a spectrum
+proc nf_if::powers_at {spectrum frequency} {
+    set index [point $spectrum $frequency]
+    set result [dict create]
+    dict for {instance values} [dict get $spectrum powers] {
+        dict set result $instance [lindex $values $index]
+    }
+    return $result
+}
+
+# One held LO state against the state with every switch off, powers per
+# hertz referred to the source EMF, by instance
+# The off state's RF density is that of the loads and followers, which the
+# LO does not convert, so it is taken off; its IF density is what reaches the
+# IF directly.
+proc nf_if::state_noise {rf off_rf off_if gain} {
     variable source_ohms
-    variable after_switches
     set gain [measure::positive $gain "conversion gain"]
-    set signal [point $rf 2.40e9]
-    set image [point $rf 2.34e9]
-    set signal_gain [lindex [dict get $rf gain] $signal]
-    set ratio [expr {[lindex [dict get $rf gain] $image] / $signal_gain}]
-    set if_point [point $if 30e6]
+    set signal_gain [lindex [dict get $rf gain] [point $rf 2.40e9]]
+    set ratio [expr {[lindex [dict get $rf gain] [point $rf 2.34e9]] / $signal_gain}]
 
     set referred [dict create]
-    dict for {instance values} [dict get $rf powers] {
-        if {![matches $instance $after_switches]} {
-            dict set referred $instance \
-                [expr {([lindex $values $signal] + [lindex $values $image]) / $signal_gain ** 2}]
-        }
-    }
-    dict for {instance values} [dict get $if powers] {
-        if {[matches $instance $after_switches]} {
-            dict set referred $instance [expr {[lindex $values $if_point] / $gain ** 2}]
+    foreach {spectrum frequency sign scale} [list \
+            $rf 2.40e9 1.0 $signal_gain $rf 2.34e9 1.0 $signal_gain \
+            $off_rf 2.40e9 -1.0 $signal_gain $off_rf 2.34e9 -1.0 $signal_gain \
+            $off_if 30e6 1.0 $gain] {
+        dict for {instance power} [powers_at $spectrum $frequency] {
+            set value [expr {$sign * $power / $scale ** 2}]
+            if {[dict exists $referred $instance]} {
+                set value [expr {$value + [dict get $referred $instance]}]
+            }
+            dict set referred $instance $value
         }
     }
 
@@ -159,6 +163,7 @@ proc nf_if::state_noise {rf if gain} {
     dict for {instance power} $referred {
         set added [expr {$added + $power}]
     }
+    set added [measure::positive $added "added noise"]
     set total [expr {$source * (1.0 + $ratio ** 2) + $added}]
     return [dict create \
         ssb [expr {$total / $source}] \
@@ -174,12 +179,13 @@ proc nf_if::state_noise {rf if gain} {
 proc nf_if::estimate {folder} {
     set gain [lindex [::conversion_gain [file join $folder nf_if_conv.dat] 30e-9 2 v(rf_source)] 2]
     set gain [expr {10.0 ** ($gain / 20.0)}]
+    set off_rf [read_spectrum [file join $folder nf_if_rf_3]]
+    set off_if [read_spectrum [file join $folder nf_if_if_3]]
     set result [dict create gain $gain ssb 0.0 dsb 0.0 ratio 0.0]
     set shares [dict create]
     foreach state {1 2} {
         set rf [read_spectrum [file join $folder nf_if_rf_$state]]
-        set if [read_spectrum [file join $folder nf_if_if_$state]]
-        set noise [state_noise $rf $if $gain]
+        set noise [state_noise $rf $off_rf $off_if $gain]
         dict set result ssb_state$state [dict get $noise ssb]
         foreach key {ssb dsb ratio} {
             dict set result $key [expr {[dict get $result $key] + [dict get $noise $key] / 2.0}]

@@ -23,9 +23,9 @@ eb bc 0 b 0 1
 xm dc gc sc bc sg13_lv_pmos w={w} l={l} ng={ng}
 .ends psat
 
-* LNA, one of four instances each
-xsat_m1 xfe.d1 xfe.xcore.xlna.g1 xfe.source 0 nsat w=48u l=0.13u ng=12
-xsat_m2 xfe.lna_out vdd xfe.s2 0 nsat w=48u l=0.13u ng=12
+* LNA, one finger each
+xsat_m1 xfe.d1 xfe.xcore.xlna.g1 xfe.source 0 nsat w=4u l=0.13u ng=1
+xsat_m2 xfe.lna_out vdd xfe.s2 0 nsat w=4u l=0.13u ng=1
 
 * Mixer input and mirror
 xsat_m5 xfe.xcore.xmix.na xfe.xcore.vcg xfe.xcore.xmix.x 0 nsat w=70u l=0.13u ng=10

@@ -95,17 +95,17 @@ input Q with Lg and Ls} -620 -230 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 -300 0 0 {name=M1
 l=0.13u
-w=48u
-ng=12
-m=4
+w=4u
+ng=1
+m=48
 model=sg13_lv_nmos
 spiceprefix=X
 rfmode=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
-T {Four of 12 x 4 um, 192 um in all,
+T {48 fingers of 4 um, 192 um in all,
 gm near 38 mS at 3.6 mA. rfmode=1
-adds the gate resistance, a fixed
-40 ohm per instance, so m=4} -290 -120 0 0 0.2 0.2 {}
+gives each drawn finger its own
+gate resistance, as extracted} -290 -120 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 160 -410 0 0 {name=Cd1
 model=cap_cmim
@@ -128,9 +128,9 @@ at d1 and s2 do most of it.} 360 -300 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 -560 0 0 {name=M2
 l=0.13u
-w=48u
-ng=12
-m=4
+w=4u
+ng=1
+m=48
 model=sg13_lv_nmos
 spiceprefix=X
 rfmode=1

@@ -59,30 +59,99 @@ test conv-1.5 {a missing file fails} -body {
 } -returnCodes error -match glob -result {*}
 
 # Held-state noise estimate
-set source_noise [expr {sqrt(4.0 * $measure::boltzmann * 290.0 * 50.0)}]
 
-test nf_if-1.1 {a noiseless front end with the image at full gain reads 3 dB SSB and 0 dB DSB} -body {
-    set tiny 1e-30
-    set state [nf_if::state_noise $tiny $tiny $tiny 1.0 10.0]
-    format "%.4f %.4f" [dict get $state ssb] [dict get $state dsb]
+# A noise spectrum as the deck writes it: a whole-device line beside its
+# named sources (flicker twice), a plain resistor, and a name with spaces
+proc spectrum_file {{total_offset 0.0} {total_name onoise_spectrum}} {
+    set channel [file tempfile path iwafe_noise]
+    puts $channel [join [subst {
+        frequency frequency inoise_spectrum
+        onoise_n.xfe.xcore.xmix.xmqa.nsg13_lv_nmos
+        onoise_n.xfe.xcore.xmix.xmqa.nsg13_lv_nmos_idid
+        onoise_n.xfe.xcore.xmix.xmqa.nsg13_lv_nmos_flicker
+        onoise_n.xfe.xcore.xmix.xmqa.nsg13_lv_nmos_flicker
+        onoise_r.xfe.xlg.r1
+        onoise_n.xfe.xcore.xmix.xrldp.nr1
+        {onoise_n.xfe.xcore.xmix.xrldp.nr1_end 1 parasitic shot noise}
+        $total_name
+    }]]
+    # mqa: 3 and 4 in squares, 5; r1 12; total 13 and gain 2, then all doubled
+    foreach {frequency scale} {2.34e9 1.0 2.40e9 2.0} {
+        set values [list $frequency $frequency [expr {6.5 * $scale}] [expr {9.0 * $scale}] \
+            [expr {3.0 * $scale}] 0.0 [expr {4.0 * $scale}] [expr {12.0 * $scale}] 7.0 0.0 \
+            [expr {13.0 * $scale + $total_offset}]]
+        puts $channel [join $values " "]
+    }
+    close $channel
+    return $path
+}
+
+test nf_if-1.1 {named sources add in squares, whole-device lines are dropped} -setup {
+    set path [spectrum_file]
+} -body {
+    set spectrum [nf_if::read_spectrum $path]
+    list [dict get $spectrum gain] \
+        [dict get $spectrum powers xfe.xcore.xmix.xmqa] \
+        [dict get $spectrum powers xfe.xlg] \
+        [dict get $spectrum powers xfe.xcore.xmix.xrldp]
+} -cleanup {
+    file delete $path
+} -result {{2.0 2.0} {25.0 100.0} {144.0 576.0} {0.0 0.0}}
+
+test nf_if-1.2 {generators that do not make up the total are refused} -setup {
+    set path [spectrum_file 1.0]
+} -body {
+    nf_if::read_spectrum $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*generators add to*}
+
+test nf_if-1.3 {a table without the total is refused} -setup {
+    set path [spectrum_file 0.0 onoise_sum]
+} -body {
+    nf_if::read_spectrum $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*no column onoise_spectrum*}
+
+# Spectra built directly: gains at 2.34 and 2.40 GHz, powers by instance
+set source_power [expr {4.0 * $measure::boltzmann * 290.0 * 50.0}]
+proc spectrum {frequencies gains powers} {
+    dict create frequency $frequencies gain $gains powers $powers
+}
+proc rf_spectrum {image_gain powers} {
+    spectrum {2.34e9 2.40e9} [list $image_gain 10.0] $powers
+}
+set tiny {a {1e-40 1e-40}}
+set quiet_if [spectrum {30e6 31e6} {1.0 1.0} $tiny]
+
+test nf_if-2.1 {a noiseless front end with the image at full gain reads 3 dB SSB and 0 dB DSB} -body {
+    set noise [nf_if::state_noise [rf_spectrum 10.0 $tiny] [rf_spectrum 10.0 $tiny] $quiet_if 5.0]
+    format "%.4f %.4f" [dict get $noise ssb] [dict get $noise dsb]
 } -result {2.0000 1.0000}
 
-test nf_if-1.2 {direct IF noise equal to the source noise times the gain adds exactly one} -body {
-    set tiny 1e-30
-    set gain 5.0
-    set state [nf_if::state_noise $tiny $tiny [expr {$source_noise * $gain}] 1e-6 $gain]
-    format "%.4f" [dict get $state ssb]
-} -result {2.0000}
+test nf_if-2.2 {noise ahead of the switches counts in both bands, referred by the signal gain} -body {
+    # source noise times the gain in the signal band, four times that in the image band
+    set signal [expr {$source_power * 100.0}]
+    set noise [nf_if::state_noise [rf_spectrum 5.0 [list a [list [expr {4.0 * $signal}] $signal]]] \
+        [rf_spectrum 5.0 $tiny] $quiet_if 5.0]
+    # 1.25 for the source in both bands, 1 for the signal band, 4 for the image band
+    format "%.4f %.4f" [dict get $noise ssb] [dict get $noise ratio]
+} -result {6.2500 0.5000}
 
-test nf_if-1.3 {signal noise counts once and image noise counts r squared} -body {
-    set tiny 1e-30
-    set state [nf_if::state_noise $source_noise [expr {2 * $source_noise}] $tiny 0.5 1.0]
-    # 1 + 0.25 for the source, 1 for the signal band, 0.25 * 4 for the image band
-    format "%.4f" [dict get $state ssb]
-} -result {3.2500}
+test nf_if-2.3 {a load's RF noise cancels against the off state and its IF noise counts once} -body {
+    set load [list load [list [expr {$source_power * 50.0}] [expr {$source_power * 80.0}]]]
+    set off_if [spectrum {30e6 31e6} {1.0 1.0} [list load [list [expr {$source_power * 9.0}] 0.0]]]
+    set noise [nf_if::state_noise [rf_spectrum 10.0 $load] [rf_spectrum 10.0 $load] $off_if 3.0]
+    format "%.4f" [dict get $noise ssb]
+} -result {3.0000}
 
-test nf_if-1.4 {a negative density is refused} -body {
-    nf_if::state_noise -1e-9 1e-9 1e-9 1.0 1.0
+test nf_if-2.4 {a spectrum without the signal frequency is refused} -body {
+    nf_if::state_noise [spectrum {2.34e9 2.41e9} {10.0 10.0} $tiny] [rf_spectrum 10.0 $tiny] $quiet_if 5.0
+} -returnCodes error -match glob -result {no point at*}
+
+test nf_if-2.5 {a negative conversion gain is refused} -body {
+    nf_if::state_noise [rf_spectrum 10.0 $tiny] [rf_spectrum 10.0 $tiny] $quiet_if -5.0
 } -returnCodes error -match glob -result {*}
 
 cleanupTests

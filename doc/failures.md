@@ -1,7 +1,7 @@
 # Design failures
 
-Each failure met while building the first cut, with its cause and the fix. All were seen on the
-schematic.
+Each failure met while building the front end, with its cause and the fix. Unless a note says
+otherwise, it was seen on the schematic.
 
 ## M5's gate followed X
 
@@ -39,8 +39,12 @@ high Q at 6 to 8 GHz. A 372 ohm rppd across Ld (Rd) lifts mu to 1.35 and trims G
 
 ## Gate resistance of the RF devices
 
-With the kit's rfmode=1 the gate resistance is 40 ohm per instance, whatever the finger count, and
-one instance of M1 cost 1.4 dB of noise figure. M1 and M2 are now four instances each.
+With the kit's rfmode=1 a 12-finger instance carries about 40 ohm of gate resistance, whatever the
+finger count, and a single instance of M1 cost 1.4 dB of noise figure. The first cut then wrote M1
+and M2 each as one instance with m=4 (which the kit passes to PSP as mult), so 10.7 ohm per
+device. The layout draws 48 fingers of 4 um, and extraction gives each finger its own rfmode
+device of 74 ohm, 1.5 ohm per device. M1 and M2 are now written as the layout draws them, one
+instance of 4 um with m=48, so the schematic and the extracted LNA carry the same gate resistance.
 
 ## LNA replica current
 
@@ -60,3 +64,51 @@ triode region at cold (Vds - Vdsat), because vcg and vlo come within 0.17 V of v
 PMOS mirror is now three times wider, the quad is 30 um so that it matches the vlo replica's
 current density at the LO crossing, and the replica resistors are 5 kohm (vlo) and 5.5 kohm (vcg).
 Both sources now have 27 to 28 mV of margin at cold.
+
+## Front-end noise counted twice
+
+The nf_if estimate added the noise that reaches the IF directly with the quad held to the noise
+converted from RF. With a switch held on, the tail sinks' noise at 30 MHz reaches the loads, and
+with a running LO it would be chopped up to the LO harmonics, so the sinks were counted twice.
+The loads' noise at 2.4 GHz was also in the converted terms. The bench now holds all four switches
+off for the direct term and takes that state's RF noise off the converted terms, so every
+generator counts once. At tt the estimate fell from 8.54 to 7.15 dB SSB.
+
+## Noise generator names with spaces
+
+ngspice names some r3_cmc noise sources with spaces ("nr1_end 1 parasitic shot noise"), so the
+header of a wrdata table had more words than the rows had fields. measure::read_columns now joins
+header words that do not start a vector name onto the name before them.
+
+## Tail sinks left no room for degeneration
+
+The tail sinks made 19% of the front end's added noise at tt. Degenerating them needs about 0.13 V
+more at the tails, and vlo came from a PMOS source that already sat 28 mV from triode at cold. vlo
+now comes from vdd through Rlo, pulled down by a copy of iref, so the tails sit near 0.35 V at
+cold and each sink carries 0.13 V on its 220 ohm Rsa or Rsb.
+
+## A wider mirror source doubled its current
+
+Mpv was made twice as wide to lower its Vdsat at cold, with its gate still on pb, so it mirrored
+100 uA into the M5 replica and X rose to 0.5 V. It went back to 60 um and vcg came down with a
+4.7 kohm Rc instead.
+
+## Mirror devices at 20 mV over Vdsat
+
+Once every saturated device was printed, the PMOS mirror devices under their cascodes showed only
+16 to 27 mV of margin at every corner, because Mpc0 set the cascode gate barely a Vdsat below the
+mirror. Mpc0 is now an eighth of Mp0. The cascodes of the vq and LNA replica sources then left
+triode margin below zero at slow, since those replicas sit high, so those two sources lost their
+cascodes.
+
+## Device probes after extraction
+
+The margin prints read @n.xfe.xcore.xmix.xm5.nsg13_lv_nmos[vds] and the like. Extraction renumbers
+the devices and splits them into fingers, so the prints failed on the drawn IF buffer. The margins
+bench now reads a bench copy of each device, driven from its terminals through unity VCVSs, and
+the leaves label the inner nets it needs.
+
+## ngspice variables in file names
+
+`wrdata nf_if_rf_$state.dat` made ngspice look for a variable named state.dat. The files are now
+named nf_if_rf_1 and so on, without an extension.
