@@ -2,7 +2,7 @@
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := iwafe_bias iwafe_lna iwafe_mixer iwafe_ifbuf
-GENERATED := iwafe_bias iwafe_mixer
+GENERATED := iwafe_mixer
 NETLISTS := $(CELLS:%=build/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(CELLS:%=build/layout/%.gds)

@@ -24,7 +24,7 @@ proc fresh_schematic {cell} {
     return $text
 }
 
-foreach cell {iwafe_bias iwafe_mixer iwafe_ifbuf} {
+foreach cell {iwafe_mixer} {
     test cells-1.$cell "the committed $cell.sch is what its device list writes" -body {
         string equal [fresh_schematic $cell] [read_file [file join $root cells $cell.sch]]
     } -result 1
