@@ -2,7 +2,6 @@
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := iwafe_bias iwafe_lna iwafe_mixer iwafe_ifbuf
-GENERATED := iwafe_mixer
 NETLISTS := $(CELLS:%=build/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
@@ -11,7 +10,7 @@ LAYOUTS := $(CELLS:%=build/layout/%.gds)
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all netlists layouts schematics conv check test signoff review-runs crossings clean
+.PHONY: all netlists layouts conv check test signoff review-runs crossings clean
 
 all: conv
 
@@ -36,10 +35,6 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@
-
-# The generated schematics are committed, so this runs only when a device list changes
-schematics:
-	for cell in $(GENERATED); do tclsh cells/schematic.tcl cells/$$cell.cell cells/$$cell.sch || exit 1; done
 
 # Main job: the front end at typical, then its table of results
 conv: netlists

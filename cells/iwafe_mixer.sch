@@ -149,8 +149,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 420 -860 0 0 {name=Mq3 l=0.13u w=30u ng=6 m=1 mod
 C {lab_pin.sym} 440 -860 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -860 0 1 {name=Mq4 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 -860 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {quad: short channel, 10 uA/um at the 0.3 mA
-LO crossing, as in the vlo replica} 80 -700 0 0 0.2 0.2 {}
+T {quad: short channel, 10 uA/um at
+the 0.3 mA LO crossing} 80 -700 0 0 0.2 0.2 {}
 
 N -60 -830 -60 -780 {lab=ta}
 N 180 -830 180 -780 {lab=ta}
