@@ -37,18 +37,18 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@
 
 # Main job: the front end at typical, then its table of results
-conv: netlists
+conv: netlists layouts
 	signoff sim signoff/iwafe.toml conv --corner tt
 	@cat build/signoff/iwafe.sim.conv/spec/table.md
 
 # Review runs outside CI: the tail share at slow and the interstage step-up at every corner
-review-runs: netlists
+review-runs: netlists layouts
 	signoff sim signoff/iwafe.toml tail --corner slow
 	signoff sim signoff/iwafe.toml lna --corner tt,slow,cold,fast
 
 # Each block's shortest benches at the crossings of the specification's ranges, outside CI
-crossings: netlists
-	signoff sim runs/crossings.toml stab s11 nf conv --corner ss_hot_low_wcs,ff_hot_low_bcs,ff_cold_high_bcs
+crossings: netlists layouts
+	signoff sim runs/crossings.toml stab s11 nf conv margins --corner ss_hot_low_wcs,ff_hot_low_bcs,ff_cold_high_bcs
 
 test:
 	tclsh tests/all.tcl

@@ -10,12 +10,12 @@ set wr_vecnames
 
 * Each level writes its own file, removed first, so a failed run can't leave an old one behind
 shell rm -f comp_50.dat comp_33.dat
-tran 4.17p 96.7n 29.5n 4.17p
+tran 4.17p 48.4n 14.5n 8.33p
 wrdata comp_50.dat v(rf) v(ifp) v(ifn)
 destroy all
 alterparam prf=-33
 reset
-tran 4.17p 96.7n 29.5n 4.17p
+tran 4.17p 48.4n 14.5n 8.33p
 wrdata comp_33.dat v(rf) v(ifp) v(ifn)
 .endc
 .end

@@ -2,8 +2,8 @@
 source [file join [file dirname [info script]] conv.tcl]
 
 set folder $env(SIGNOFF_DIR)
-lassign [conversion_gain [file join $folder comp_50.dat] 30e-9 2] rf_low if_low gain_low
-lassign [conversion_gain [file join $folder comp_33.dat] 30e-9 2] rf_high if_high gain_high
+lassign [conversion_gain [file join $folder comp_50.dat] {*}$conv_window] rf_low if_low gain_low
+lassign [conversion_gain [file join $folder comp_33.dat] {*}$conv_window] rf_high if_high gain_high
 measure::report gain_low_db $gain_low
 measure::report gain_high_db $gain_high
 measure::report rf_pin_high_mv [expr {$rf_high * 1e3}]

@@ -6,10 +6,10 @@
 .control
 option gear reltol=1e-4
 
-* 30 ns settling, then two whole IF periods
-tran 4.17p 96.7n 29.5n 4.17p
-meas tran supply_current avg i(vdd) from=30n to=96.6n
-meas tran supply_volts avg v(vdd) from=30n to=96.6n
+* 15 ns settling, then one whole IF period
+tran 4.17p 48.4n 14.5n 8.33p
+meas tran supply_current avg i(vdd) from=15n to=48.3n
+meas tran supply_volts avg v(vdd) from=15n to=48.3n
 let power_mw = -supply_current * supply_volts * 1000
 print power_mw
 set wr_singlescale

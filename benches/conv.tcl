@@ -1,6 +1,9 @@
 # Conversion gain from a transient: IF at 30 MHz over the RF pin at 2.40 GHz, over one window
 source [file join [file dirname [info script]] .. tcl measure.tcl]
 
+# Window after 15 ns of settling: one whole IF period, 79 LO and 80 RF periods
+set conv_window {15e-9 1}
+
 proc conversion_gain {path t0 periods {rf_column v(rf)}} {
     set table [measure::read_table $path]
     set times [dict get $table time]
@@ -12,7 +15,7 @@ proc conversion_gain {path t0 periods {rf_column v(rf)}} {
 }
 
 if {[info script] eq $::argv0} {
-    lassign [conversion_gain [file join $env(SIGNOFF_DIR) conv.dat] 30e-9 2] rf if gain
+    lassign [conversion_gain [file join $env(SIGNOFF_DIR) conv.dat] {*}$conv_window] rf if gain
     measure::report rf_pin_mv [expr {$rf * 1e3}]
     measure::report if_mv [expr {$if * 1e3}]
     measure::report gain_db $gain

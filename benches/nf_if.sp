@@ -69,7 +69,7 @@ alterparam hold_ohms = 1e12
 reset
 option gear reltol=1e-4
 save v(rf_source) v(ifp) v(ifn)
-tran 4.17p 96.7n 29.5n 4.17p
+tran 4.17p 48.4n 14.5n 8.33p
 wrdata nf_if_conv.dat v(rf_source) v(ifp) v(ifn)
 .endc
 .end

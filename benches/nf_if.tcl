@@ -177,7 +177,7 @@ proc nf_if::state_noise {rf off_rf off_if gain} {
 # The LO spends half of each period in either state, so the noise factors are
 # averaged rather than the worse one taken.
 proc nf_if::estimate {folder} {
-    set gain [lindex [::conversion_gain [file join $folder nf_if_conv.dat] 30e-9 2 v(rf_source)] 2]
+    set gain [lindex [::conversion_gain [file join $folder nf_if_conv.dat] {*}$::conv_window v(rf_source)] 2]
     set gain [expr {10.0 ** ($gain / 20.0)}]
     set off_rf [read_spectrum [file join $folder nf_if_rf_3]]
     set off_if [read_spectrum [file join $folder nf_if_if_3]]
