@@ -123,8 +123,7 @@ foreach {net y1 y2 riser} {source 61 65.2 4 d1 65.55 67.15 2 s2 72.1 73.7 2 lna_
 # mixer, left along it and up the channel to the mixer's left edge
 set x_left [expr {$x + 0.2}]
 set x_right [expr {$margin + 211.2}]
-foreach {net track gap_track stub} {vcg 53.5 79 19.5 vmir 58 80.8 46.2} {
-    set stub_top [expr {$stub + ($net eq "vcg" ? 1.5 : 1.2)}]
+foreach {net track gap_track stub stub_top} {vcg 53.5 79 19.5 21 vmir 58 80.8 46.2 47.4} {
     rect metal3 [expr {$margin + 209.5}] [bias $track] [expr {$x_right + 1}] [bias [expr {$track + 1}]]
     stack 3 4 $x_right [bias $track] [expr {$x_right + 1}] [bias [expr {$track + 1}]]
     rect metal4 $x_right [bias $track] [expr {$x_right + 1}] [expr {$gap_track + 1}]
@@ -134,7 +133,8 @@ foreach {net track gap_track stub} {vcg 53.5 79 19.5 vmir 58 80.8 46.2} {
     rect metal4 $x_left $gap_track [expr {$x_left + 1}] [mix $stub_top]
     stack 3 4 $x_left [mix $stub] [expr {$x_left + 1}] [mix $stub_top]
     rect metal3 $x_left [mix $stub] [expr {$mixer_x + 1}] [mix $stub_top]
-    label_net $net metal3 190 $gap_track 191 [expr {$gap_track + 1}]
+    set middle [expr {($x_left + $x_right) / 2}]
+    label_net $net metal3 $middle $gap_track [expr {$middle + 1}] [expr {$gap_track + 1}]
     set x_left [expr {$x_left + 1.8}]
     set x_right [expr {$x_right + 1.8}]
 }
