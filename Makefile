@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := iwafe_bias iwafe_lna iwafe_mixer iwafe_ifbuf
 NETLISTS := $(CELLS:%=build/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(CELLS:%=build/layout/%.gds)
+LAYOUTS := $(CELLS:%=build/layout/%.gds) build/layout/iwafe_core.gds
 
 # The layout scripts call KLayout's Python to add layers that Magic leaves out
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -35,6 +35,9 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@
+
+# The core reads the leaves' .mag files
+build/layout/iwafe_core.gds: $(CELLS:%=build/layout/%.gds)
 
 # Main job: the front end at typical, then its table of results
 conv: netlists layouts
