@@ -45,8 +45,9 @@ conv: netlists layouts
 	@cat build/signoff/iwafe.sim.conv/spec/table.md
 
 # Review runs outside CI: the tail share at slow and the interstage step-up at every corner
+# The tail share reads the current in Ct's series resistor, a device that extraction renames, so it runs on the schematic
 review-runs: netlists layouts
-	signoff sim signoff/iwafe.toml tail --corner slow
+	signoff sim signoff/iwafe.toml tail --corner slow --schematic
 	signoff sim signoff/iwafe.toml lna --corner tt,slow,cold,fast
 
 # Each block's shortest benches at the crossings of the specification's ranges, outside CI

@@ -2,8 +2,27 @@ LNA interstage gain, Lin against the same cascode without it, 2.40 to 2.48 GHz
 
 .include netlist/coil.spice
 
-* Bench copy of the cascode with d1 tied to s2 and without Cd1, Cs2 or Lin.
-* Every other device is as in iwafe_lna, and the joined midpoint takes the d1 wire estimate.
+* The specification compares the two on the schematic, so both arms are bench
+* copies of cells/iwafe_lna.sch with its former wire estimates, whatever the
+* layout keys make of iwafe_lna. Both drive the mixer as it is simulated.
+.subckt lna_lin vdd vss gate source d1 s2 out vg vcas
+xcblk g1 gate cap_cmim w=63e-6 l=63e-6 m=1
+xrg vg g1 vss rppd w=0.5e-6 l=19.2e-6 m=1 b=0
+xcex g1 source cap_cmim w=17e-6 l=17e-6 m=1
+xm1 d1 g1 source vss sg13_lv_nmos w=4u l=0.13u ng=1 m=48 rfmode=1
+xcd1 d1 vss cap_cmim w=8e-6 l=8e-6 m=1
+xcs2 s2 vss cap_cmim w=8e-6 l=8e-6 m=1
+xm2 out vcas s2 vss sg13_lv_nmos w=4u l=0.13u ng=1 m=48 rfmode=1
+xcbyp vcas vss cap_cmim w=52e-6 l=52e-6 m=1
+xrd vdd out vss rppd w=2e-6 l=2.6e-6 m=1 b=0
+xcwg g1 vss cparasitic c=15f
+xcwd d1 vss cparasitic c=15f
+xcws s2 vss cparasitic c=10f
+xcwo out vss cparasitic c=15f
+.ends lna_lin
+
+* The same cascode with d1 tied to s2 and without Cd1, Cs2 or Lin
+* The joined midpoint takes the d1 wire estimate.
 .subckt lna_plain vdd vss gate source mid out vg vcas
 xcblk g1 gate cap_cmim w=63e-6 l=63e-6 m=1
 xrg vg g1 vss rppd w=0.5e-6 l=19.2e-6 m=1 b=0
@@ -31,7 +50,7 @@ xls_lin src_lin 0 coil l={coil_ls}
 xlin d1_lin s2_lin coil l={coil_lin}
 vsupply_lin vdd vdd_lin 0
 xld_lin vdd_lin out_lin coil l={coil_ld}
-xlna vdd_lin 0 gate_lin src_lin d1_lin s2_lin out_lin vg vcas iwafe_lna
+xlna vdd_lin 0 gate_lin src_lin d1_lin s2_lin out_lin vg vcas lna_lin
 rlop_lin lop_lin 0 50
 rlon_lin lon_lin 0 50
 xmix_lin vdd 0 out_lin lop_lin lon_lin mixp_lin mixn_lin vcg vmir vlo vq iwafe_mixer

@@ -34,13 +34,12 @@ let mps_margin_v = abs(@n.xsat_mps.xm.nsg13_lv_pmos[vds]) - abs(@n.xsat_mps.xm.n
 let mpsc_margin_v = abs(@n.xsat_mpsc.xm.nsg13_lv_pmos[vds]) - abs(@n.xsat_mpsc.xm.nsg13_lv_pmos[vdss])
 let mpg_margin_v = abs(@n.xsat_mpg.xm.nsg13_lv_pmos[vds]) - abs(@n.xsat_mpg.xm.nsg13_lv_pmos[vdss])
 let mpv_margin_v = abs(@n.xsat_mpv.xm.nsg13_lv_pmos[vds]) - abs(@n.xsat_mpv.xm.nsg13_lv_pmos[vdss])
-compose margins values $&m1_margin_v $&m2_margin_v $&m5_margin_v $&m1m_margin_v $&m2m_margin_v $&mq1_margin_v $&mq2_margin_v $&mq3_margin_v $&mq4_margin_v $&mqa_margin_v $&mqb_margin_v $&msp_margin_v $&msn_margin_v $&mkp_margin_v $&mkn_margin_v $&mn1_margin_v $&mn2_margin_v $&mnl_margin_v $&mp0_margin_v $&mp0c_margin_v $&mpm_margin_v $&mpmc_margin_v $&mpq_margin_v $&mps_margin_v $&mpsc_margin_v $&mpg_margin_v $&mpv_margin_v
-let bias_margin_v = vecmin(margins)
-print m1_margin_v m2_margin_v m5_margin_v m1m_margin_v m2m_margin_v mq1_margin_v mq2_margin_v mq3_margin_v
-print mq4_margin_v mqa_margin_v mqb_margin_v msp_margin_v msn_margin_v mkp_margin_v mkn_margin_v mn1_margin_v
-print mn2_margin_v mnl_margin_v mp0_margin_v mp0c_margin_v mpm_margin_v mpmc_margin_v mpq_margin_v
-print mps_margin_v mpsc_margin_v mpg_margin_v mpv_margin_v
-print bias_margin_v
+* benches/margins.tcl takes the least of these from margins.txt
+shell rm -f margins.txt
+print m1_margin_v m2_margin_v m5_margin_v m1m_margin_v m2m_margin_v mq1_margin_v mq2_margin_v mq3_margin_v >> margins.txt
+print mq4_margin_v mqa_margin_v mqb_margin_v msp_margin_v msn_margin_v mkp_margin_v mkn_margin_v mn1_margin_v >> margins.txt
+print mn2_margin_v mnl_margin_v mp0_margin_v mp0c_margin_v mpm_margin_v mpmc_margin_v mpq_margin_v >> margins.txt
+print mps_margin_v mpsc_margin_v mpg_margin_v mpv_margin_v >> margins.txt
 let vlo_below_vdd_v = v(vdd) - v(xfe.xcore.vlo)
 let vcg_below_vdd_v = v(vdd) - v(xfe.xcore.vcg)
 let x_v = v(xfe.xcore.xmix.x)

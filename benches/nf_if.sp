@@ -17,13 +17,14 @@
 * hold_p and hold_n set the quad gates about vlo, 0.42 V being the LO amplitude there
 .param prf=-50 rf_on=1 hold_p=0.42 hold_n=-0.42 hold_ohms=1
 .include benches/drive.spice
+.include benches/saturation.spice
 
 * Quad gate holds
 * The LO is AC coupled, so DC on lop and lon cannot hold the quad. The holds
 * drive the gate nets through hold_ohms, which the transient raises to 1 Tohm
 * to let the LO run.
-bhold_p hold_p 0 v = v(xfe.xcore.vlo) + {hold_p}
-bhold_n hold_n 0 v = v(xfe.xcore.vlo) + {hold_n}
+bhold_p hold_p 0 v = max(v(xfe.xcore.vlo) + {hold_p}, 0)
+bhold_n hold_n 0 v = max(v(xfe.xcore.vlo) + {hold_n}, 0)
 rhold_p hold_p xfe.xcore.xmix.glp {hold_ohms} noisy=0
 rhold_n hold_n xfe.xcore.xmix.gln {hold_ohms} noisy=0
 
@@ -42,9 +43,10 @@ foreach state 1 2 3
     alterparam hold_p = -0.42
     alterparam hold_n = 0.42
   end
+  * All off: the gates at vss, since two holds below vlo would pull it down through Rlp and Rln
   if $state = 3
-    alterparam hold_p = -0.42
-    alterparam hold_n = -0.42
+    alterparam hold_p = -2
+    alterparam hold_n = -2
   end
   reset
   alter vrf acmag=1
@@ -58,6 +60,12 @@ foreach state 1 2 3
 
   * Two points, since with one ngspice writes no integrated plot
   if $state = 3
+    op
+    let mq1_off_ua = @n.xsat_mq1.xm.nsg13_lv_nmos[ids] * 1e6
+    let mq2_off_ua = @n.xsat_mq2.xm.nsg13_lv_nmos[ids] * 1e6
+    let mq3_off_ua = @n.xsat_mq3.xm.nsg13_lv_nmos[ids] * 1e6
+    let mq4_off_ua = @n.xsat_mq4.xm.nsg13_lv_nmos[ids] * 1e6
+    print mq1_off_ua mq2_off_ua mq3_off_ua mq4_off_ua
     noise v(ifp, ifn) vrf lin 2 30e6 31e6 1
     setplot previous
     wrdata nf_if_if_$state all

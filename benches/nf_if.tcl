@@ -5,17 +5,19 @@ namespace eval nf_if {
     variable source_ohms 50.0
 
     # Groups for the breakdown, first match wins. Extraction renames the
-    # devices, so there only the blocks are told apart.
+    # devices, so there only the blocks are told apart, and it adds elements
+    # at a leaf's own level (xfe.xcore.xbias itself).
     variable groups {
         tail_sinks {xfe.xcore.xmix.xmqa xfe.xcore.xmix.xmqb xfe.xcore.xmix.xrsa xfe.xcore.xmix.xrsb}
         loads {xfe.xcore.xmix.xrldp xfe.xcore.xmix.xrldn}
         returns {xfe.xcore.xmix.xrpa xfe.xcore.xmix.xrpb}
         mixer_input {xfe.xcore.xmix.xm5 xfe.xcore.xmix.xm1m xfe.xcore.xmix.xm2m xfe.xcore.xmix.xrm}
         quad {xfe.xcore.xmix.xmq1 xfe.xcore.xmix.xmq2 xfe.xcore.xmix.xmq3 xfe.xcore.xmix.xmq4}
-        mixer_other {xfe.xcore.xmix.*}
-        followers {xfe.xcore.xbuf.*}
-        lna {xfe.xcore.xlna.* xfe.xlg xfe.xls xfe.xlin xfe.xld}
-        bias {xfe.xcore.xbias.*}
+        mixer_other {xfe.xcore.xmix xfe.xcore.xmix.*}
+        followers {xfe.xcore.xbuf xfe.xcore.xbuf.*}
+        lna {xfe.xcore.xlna xfe.xcore.xlna.* xfe.xlg xfe.xls xfe.xlin xfe.xld}
+        bias {xfe.xcore.xbias xfe.xcore.xbias.*}
+        probes {xsat_*}
     }
 }
 

@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches conv.tcl]
 source [file join $root benches nf_if.tcl]
+source [file join $root benches margins.tcl]
 
 # A conv-style waveform file: RF pin sine, and the IF split over ifp and ifn
 proc conv_file {rf_amplitude if_amplitude {columns {v(rf) v(ifp) v(ifn)}}} {
@@ -114,6 +115,14 @@ test nf_if-1.3 {a table without the total is refused} -setup {
     file delete $path
 } -returnCodes error -match glob -result {*no column onoise_spectrum*}
 
+test nf_if-1.4 {an element that extraction puts at a leaf's own level joins that leaf's group} -body {
+    list [nf_if::group xfe.xcore.xbias] [nf_if::group xfe.xcore.xmix.x12] [nf_if::group xfe.xcore.xmix.xmqa]
+} -result {bias mixer_other tail_sinks}
+
+test nf_if-1.5 {an instance outside every group is refused} -body {
+    nf_if::group xstray
+} -returnCodes error -match glob -result {*belongs to no group*}
+
 # Spectra built directly: gains at 2.34 and 2.40 GHz, powers by instance
 set source_power [expr {4.0 * $measure::boltzmann * 290.0 * 50.0}]
 proc spectrum {frequencies gains powers} {
@@ -153,5 +162,61 @@ test nf_if-2.4 {a spectrum without the signal frequency is refused} -body {
 test nf_if-2.5 {a negative conversion gain is refused} -body {
     nf_if::state_noise [rf_spectrum 10.0 $tiny] [rf_spectrum 10.0 $tiny] $quiet_if -5.0
 } -returnCodes error -match glob -result {*}
+
+# Saturation margins
+proc margins_file {text} {
+    set channel [file tempfile path iwafe_margins]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test margins-1.1 {a negative margin is the least, after a positive one} -setup {
+    set path [margins_file "mp0_margin_v = 7.91e-02\nmp0c_margin_v = -2.07e-02\nmq1_margin_v = 2.0e-01\n"]
+} -body {
+    margins::least [margins::table $path]
+} -cleanup {
+    file delete $path
+} -result {-0.0207 mp0c}
+
+test margins-1.2 {a negative margin is the least, before a positive one} -setup {
+    set path [margins_file "mp0c_margin_v = -2.07e-02\nmp0_margin_v = 7.91e-02\n"]
+} -body {
+    margins::least [margins::table $path]
+} -cleanup {
+    file delete $path
+} -result {-0.0207 mp0c}
+
+test margins-1.3 {the smaller of two positive margins, in either order} -body {
+    list [margins::least {a_margin_v 0.08 b_margin_v 0.05}] [margins::least {b_margin_v 0.05 a_margin_v 0.08}]
+} -result {{0.05 b} {0.05 b}}
+
+test margins-2.1 {a garbled line fails} -setup {
+    set path [margins_file "mp0_margin_v = 7.91e-02\nmp0c_margin_v = nan\n"]
+} -body {
+    margins::table $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test margins-2.2 {a line that is not a margin fails} -setup {
+    set path [margins_file "mp0_margin_v = 7.91e-02\nError: no such vector\n"]
+} -body {
+    margins::table $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*not a margin line*}
+
+test margins-2.3 {an empty table fails} -setup {
+    set path [margins_file "\n"]
+} -body {
+    margins::table $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*no margins*}
+
+test margins-2.4 {a missing table fails} -body {
+    margins::table [file join $root tests cases no_such_margins.txt]
+} -returnCodes error -match glob -result {no margins table*}
 
 cleanupTests
