@@ -114,6 +114,11 @@ gate_bars 28 5 7 10.5
 gate_bars 30.55 16 7 5.4
 ptap 28 13.6 38.5 14.6
 
+# Input-stage tie to the vss rail
+rect metal1 38.5 13.6 40 14.6
+rect via1 39.06 13.66 39.94 14.54
+rect metal2 39 2.5 40 14.6
+
 for {set i 0} {$i <= 20} {incr i 2} {
     set xc [strip 28 0.13 $i]
     rect metal2 [expr {$xc - 0.1}] 2.5 [expr {$xc + 0.1}] 5.6
@@ -202,6 +207,11 @@ gate_bars 86.01 19 5 7.98
 gate_bars 104.01 19 5 7.98
 rect metal1 93.99 19.045 104.01 19.255
 ptap 86 25.3 112 26.0
+
+# Sink tie to the vss rail, between the two sinks
+rect via1 98.56 25.36 99.44 25.94
+rect metal2 98.5 2.5 99.5 26.0
+
 foreach x {86.01 104.01} {
     rect metal3 $x 19.6 [expr {$x + 7.98}] 21.4
     rect metal3 $x 22.2 [expr {$x + 7.98}] 24.0
@@ -250,6 +260,17 @@ foreach {pair y gates drains} $rows {
     rect metal1 107.8 [expr {$y + 2.5}] 109.4 [expr {$y + 3.2}]
     ptap 90.6 $y 91.4 [expr {$y + 5.74}]
     ptap 108.6 $y 109.4 [expr {$y + 5.74}]
+}
+
+# Quad ties down to the sink tie
+# The row-end ties are joined across the LO channel on Metal1, which both LO
+# tracks cross once at the right end, so glp and gln keep equal loads. The
+# Metal2 risers stop below the lower row's straps.
+foreach x {90.6 108.6} {
+    rect metal1 $x 48.5 [expr {$x + 0.8}] 51.5
+    rect via1 [expr {$x + 0.06}] 25.36 [expr {$x + 0.74}] 25.94
+    rect via1 [expr {$x + 0.06}] 42.86 [expr {$x + 0.74}] 43.3
+    rect metal2 $x 25.3 [expr {$x + 0.8}] 43.36
 }
 
 # Quad straps on Metal3: the tail nearest the LO channel, then outp, then outn.
