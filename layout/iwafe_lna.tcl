@@ -61,13 +61,13 @@ place Cbyp cap_cmim 70 4.5 {53.2 53.2} w 52 l 52 wmax 75 lmax 75
 place Cex cap_cmim 70.4 61 {18.2 18.2} w 17 l 17
 place Cd1 cap_cmim 121.8 61 {9.2 9.2} w 8 l 8
 place Cs2 cap_cmim 121.8 70.7 {9.2 9.2} w 8 l 8
-place Rd rppd 134.2 73.3 {4.04 5.5} w 2 l 2.6 bar 0
+place Rd rppd 135.22 74.32 {2 3.46} w 2 l 2.6 bar 0 guard 0
 box 0 0 0 0
-magic::gencell sg13g2::rppd Rg w 0.5 l 19.2 bar 0
+magic::gencell sg13g2::rppd Rg w 0.5 l 19.2 bar 0 guard 0
 select cell Rg
-if {[lrange [box size] 0 1] ne {2.54 22.1}} {error "Rg drawn [box size]"}
+if {[lrange [box size] 0 1] ne {0.5 20.06}} {error "Rg drawn [box size]"}
 rotate 90
-move to 4um 71um
+move to 5.02um 72.02um
 
 # Cascode rows: four instances of 12 fingers each, M1 below, M2 above
 set x0 91.5
