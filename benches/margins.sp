@@ -26,7 +26,6 @@ let mn1_margin_v = @n.xsat_mn1.xm.nsg13_lv_nmos[vds] - @n.xsat_mn1.xm.nsg13_lv_n
 let mn2_margin_v = @n.xsat_mn2.xm.nsg13_lv_nmos[vds] - @n.xsat_mn2.xm.nsg13_lv_nmos[vdss]
 let mnl_margin_v = @n.xsat_mnl.xm.nsg13_lv_nmos[vds] - @n.xsat_mnl.xm.nsg13_lv_nmos[vdss]
 let mp0_margin_v = abs(@n.xsat_mp0.xm.nsg13_lv_pmos[vds]) - abs(@n.xsat_mp0.xm.nsg13_lv_pmos[vdss])
-let mp0c_margin_v = abs(@n.xsat_mp0c.xm.nsg13_lv_pmos[vds]) - abs(@n.xsat_mp0c.xm.nsg13_lv_pmos[vdss])
 let mpm_margin_v = abs(@n.xsat_mpm.xm.nsg13_lv_pmos[vds]) - abs(@n.xsat_mpm.xm.nsg13_lv_pmos[vdss])
 let mpmc_margin_v = abs(@n.xsat_mpmc.xm.nsg13_lv_pmos[vds]) - abs(@n.xsat_mpmc.xm.nsg13_lv_pmos[vdss])
 let mpq_margin_v = abs(@n.xsat_mpq.xm.nsg13_lv_pmos[vds]) - abs(@n.xsat_mpq.xm.nsg13_lv_pmos[vdss])
@@ -38,7 +37,7 @@ let mpv_margin_v = abs(@n.xsat_mpv.xm.nsg13_lv_pmos[vds]) - abs(@n.xsat_mpv.xm.n
 shell rm -f margins.txt
 print m1_margin_v m2_margin_v m5_margin_v m1m_margin_v m2m_margin_v mq1_margin_v mq2_margin_v mq3_margin_v >> margins.txt
 print mq4_margin_v mqa_margin_v mqb_margin_v msp_margin_v msn_margin_v mkp_margin_v mkn_margin_v mn1_margin_v >> margins.txt
-print mn2_margin_v mnl_margin_v mp0_margin_v mp0c_margin_v mpm_margin_v mpmc_margin_v mpq_margin_v >> margins.txt
+print mn2_margin_v mnl_margin_v mp0_margin_v mpm_margin_v mpmc_margin_v mpq_margin_v >> margins.txt
 print mps_margin_v mpsc_margin_v mpg_margin_v mpv_margin_v >> margins.txt
 let vlo_below_vdd_v = v(vdd) - v(xfe.xcore.vlo)
 let vcg_below_vdd_v = v(vdd) - v(xfe.xcore.vcg)

@@ -52,12 +52,11 @@ xsat_mkn ifn xfe.xcore.vsf 0 0 nsat w=25u l=0.5u ng=5
 xsat_mn1 xfe.xcore.xbias.pb iref 0 0 nsat w=10u l=1u ng=2
 xsat_mn2 xfe.xcore.xbias.pc iref 0 0 nsat w=10u l=1u ng=2
 xsat_mnl xfe.xcore.vlo iref 0 0 nsat w=10u l=1u ng=2
-xsat_mp0 xfe.xcore.xbias.p0 xfe.xcore.xbias.pb vdd vdd psat w=60u l=1u ng=12
-xsat_mp0c xfe.xcore.xbias.pb xfe.xcore.xbias.pc xfe.xcore.xbias.p0 vdd psat w=60u l=0.5u ng=12
+xsat_mp0 xfe.xcore.xbias.pb xfe.xcore.xbias.pb vdd vdd psat w=60u l=1u ng=12
 xsat_mpm xfe.xcore.xbias.pm xfe.xcore.xbias.pb vdd vdd psat w=60u l=1u ng=12
 xsat_mpmc xfe.xcore.vmir xfe.xcore.xbias.pc xfe.xcore.xbias.pm vdd psat w=60u l=0.5u ng=12
 xsat_mps xfe.xcore.xbias.ps xfe.xcore.xbias.pb vdd vdd psat w=60u l=1u ng=12
 xsat_mpsc xfe.xcore.vsf xfe.xcore.xbias.pc xfe.xcore.xbias.ps vdd psat w=60u l=0.5u ng=12
 xsat_mpq xfe.xcore.vq xfe.xcore.xbias.pb vdd vdd psat w=60u l=1u ng=12
-xsat_mpg xfe.xcore.xbias.rg xfe.xcore.xbias.pb vdd vdd psat w=96u l=1u ng=24
+xsat_mpg xfe.xcore.xbias.rg xfe.xcore.xbias.pb vdd vdd psat w=100u l=1u ng=20
 xsat_mpv xfe.xcore.vcg xfe.xcore.xbias.pb vdd vdd psat w=60u l=1u ng=12

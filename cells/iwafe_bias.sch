@@ -117,35 +117,18 @@ N 940 -800 940 -710 {lab=vdd}
 N 940 -680 1000 -680 {lab=vdd}
 N 1000 -680 1000 -800 {lab=vdd}
 N 900 -680 860 -680 {lab=pb}
-N 860 -680 860 -440 {lab=pb}
-N 860 -440 940 -440 {lab=pb}
-N 940 -650 940 -560 {lab=p0}
-N 940 -560 940 -530 {lab=p0}
-C {devices/lab_pin.sym} 940 -560 0 1 {name=l3 sig_type=std_logic lab=p0}
-T {reference, 50 uA, wide
-for a low Vdsat at cold} 1060 -710 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -500 0 0 {name=Mp0c
-l=0.5u
-w=60u
-ng=12
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-N 940 -500 1000 -500 {lab=vdd}
-N 1000 -500 1000 -680 {lab=vdd}
-N 900 -500 880 -500 {lab=pc}
-N 880 -500 880 -420 {lab=pc}
-N 940 -470 940 -440 {lab=pb}
-N 940 -440 940 270 {lab=pb}
-T {cascode, its drain
-feeds the mirror gate} 1060 -530 0 0 0.2 0.2 {}
+N 860 -680 860 -600 {lab=pb}
+N 940 -650 940 -600 {lab=pb}
+N 940 -600 940 270 {lab=pb}
+T {PMOS reference, 50 uA, a diode
+so that it stays saturated
+at ff, 1.08 V, 85 C} 1060 -710 0 0 0.2 0.2 {}
 
 T {LNA replica} 1300 -870 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -680 0 0 {name=Mpg
 l=1u
-w=96u
-ng=24
+w=100u
+ng=20
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -157,8 +140,8 @@ N 1280 -680 1280 -600 {lab=pb}
 N 1360 -650 1360 -380 {lab=rg}
 N 1360 -380 1360 -320 {lab=rg}
 C {devices/lab_pin.sym} 1360 -380 0 1 {name=l4 sig_type=std_logic lab=rg}
-T {80 uA into the LNA replica,
-3.6 mA in M1 at typical} 1480 -710 0 0 0.2 0.2 {}
+T {83 uA into the LNA replica,
+3.7 mA in M1 at typical} 1480 -710 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -200 0 0 {name=Mrg
 l=0.13u
