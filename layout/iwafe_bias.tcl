@@ -146,28 +146,28 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# PMOS mirror, gate pb: one row, bar below, sources up to vdd on the even strips
+# PMOS mirror, gate pb: one row, bar below, sources up to vdd on the even strips.
+# The row starts at 25.52 so that Mpv and every device right of it sits over
+# its fixed routes below.
 set mirror_y 66.94
-set x 20.0
-foreach {name w nf} {DmL 5 2 Mpg 4 24 Mpv 5 12 Mp0 5 12 Mpm 5 12 Mps 5 12 Mpq 5 12 DmR 5 2} {
+set x 25.52
+foreach {name w nf} {DmL 5 2 Mpg 5 20 Mpv 5 12 Mp0 5 12 Mpm 5 12 Mps 5 12 Mpq 5 12 DmR 5 2} {
     mos $name pmos $x $mirror_y $w 1 $nf bottom
     set x [right $name]
 }
 
-# Cascodes, gate pc: one row under Mp0, Mpm and Mps, bar above. Mpc0 shares the bar.
+# Cascodes, gate pc: one row under Mpm and Mps, bar above, dummies at
+# the ends. Mpc0 shares the bar.
 set cascode_y 60.0
 mos Mpc0 pmos 70.0 [expr {$cascode_y + 1}] 4 1 2 top
-foreach {name above nf} {DcL Mp0 2 Mp0c Mp0 12 Mpmc Mpm 12 Mpsc Mps 12 DcR Mps 2} {
-    set cascode_width [expr {0.92 + $nf * 0.88}]
-    if {$name eq "DcL"} {
-        set x 75.2
-    } elseif {$name eq "DcR"} {
-        set x [expr {[right Mpsc] + 0.5}]
-    } else {
-        set x [expr {([left $above] + [right $above] - $cascode_width) / 2}]
-    }
-    mos $name pmos $x $cascode_y 5 0.5 $nf top
+set cascode_width [expr {0.92 + 12 * 0.88}]
+set dummy_width [expr {0.92 + 2 * 0.88}]
+foreach {name above} {Mpmc Mpm Mpsc Mps} {
+    set x [expr {([left $above] + [right $above] - $cascode_width) / 2}]
+    mos $name pmos $x $cascode_y 5 0.5 12 top
 }
+mos DcL pmos [expr {[left Mpmc] - 0.5 - $dummy_width}] $cascode_y 5 0.5 2 top
+mos DcR pmos [expr {[right Mpsc] + 0.5}] $cascode_y 5 0.5 2 top
 
 # NMOS copies of iref, gate bar above, sources down to vss
 set nmos_y 3.5
@@ -214,12 +214,12 @@ foreach {x1 y1 x2 y2} [list \
 }
 rect m2 [expr {$width - 1.2}] 0.5 [expr {$width - 0.2}] $ring_top
 rect via1 [expr {$width - 1.0}] 2.5 [expr {$width - 0.4}] [expr {$ring_top - 0.3}]
-rect nwell 19.5 59.5 149.3 $height
-rect nsd 20.0 74.4 148.8 75.6
-rect nsc 20.1 74.5 148.7 75.5
+rect nwell 25.0 59.5 149.3 $height
+rect nsd 25.5 74.4 148.8 75.6
+rect nsc 25.6 74.5 148.7 75.5
 
 # Mirror sources and dummies to vdd
-foreach name {Mpg Mpv Mp0 Mpm Mps Mpq} nf {24 12 12 12 12 12} {
+foreach name {Mpg Mpv Mp0 Mpm Mps Mpq} nf {20 12 12 12 12 12} {
     for {set k 0} {$k <= $nf} {incr k 2} {extend $name $k 74.5}
 }
 foreach name {DmL DmR} {
@@ -229,18 +229,18 @@ join_bars Mpg Mpq
 tie DmL 0
 tie DmR 0
 
-# Mirror drains: straps over the plain copies, plates down to the cascode
-# sources for the cascoded ones
+# Mirror drains: straps over the reference and the plain copies, plates
+# down to the cascode sources for the cascoded ones
 set drain_y [expr {$mirror_y + 0.8}]
 set source_y [expr {$cascode_y + 4.3}]
-foreach name {Mpg Mpv Mpq} nf {24 12 12} {
+foreach name {Mpg Mpv Mp0 Mpq} nf {20 12 12 12} {
     rect m3 [expr {[sx $name 1] - 0.5}] [expr {$drain_y - 0.1}] [expr {[sx $name [expr {$nf - 1}]] + 0.5}] [expr {$drain_y + 0.9}]
     for {set k 1} {$k < $nf} {incr k 2} {strip_via [sx $name $k] $drain_y}
 }
-foreach mirror {Mp0 Mpm Mps} cascode {Mp0c Mpmc Mpsc} net {p0 pm ps} {
+foreach mirror {Mpm Mps} cascode {Mpmc Mpsc} net {pm ps} {
     set x1 [expr {[sx $mirror 1] - 0.5}]
     set x2 [expr {[sx $mirror 11] + 0.5}]
-    if {$mirror eq "Mp0"} {set x1 [expr {[sx DcL 0] - 0.5}]}
+    if {$mirror eq "Mpm"} {set x1 [expr {[sx DcL 0] - 0.5}]}
     if {$mirror eq "Mps"} {set x2 [expr {[sx DcR 2] + 0.5}]}
     rect m3 $x1 [expr {$source_y - 0.1}] $x2 [expr {$drain_y + 0.9}]
     label_net $net m3 $x1 [expr {$source_y - 0.1}] $x2 [expr {$drain_y + 0.9}]
@@ -251,7 +251,7 @@ foreach k {0 1 2} {
     strip_via [sx DcL $k] $source_y
     strip_via [sx DcR $k] $source_y
 }
-join_bars Mp0c Mpsc
+join_bars Mpmc Mpsc
 tie DcL 0
 tie DcR 0
 
@@ -263,11 +263,11 @@ proc track {net x1 x2} {
 proc track_y {net} {expr {$::track($net) + 0.5}}
 track vmir 84.5 $width
 track vsf [expr {[sx Mpsc 1] - 0.5}] $width
-track pb 59.8 [expr {[sx Mp0c 11] + 0.5}]
+track pb 59.8 [expr {[sx Mp0 1] + 0.5}]
 track vcg 52.2 $width
 track vq 135.0 $width
 track vlo 75.2 $width
-foreach cascode {Mp0c Mpmc Mpsc} net {pb vmir vsf} {
+foreach cascode {Mpmc Mpsc} net {vmir vsf} {
     for {set k 1} {$k < 12} {incr k 2} {
         extend $cascode $k [expr {$track($net) + 0.1}]
         strip_via [sx $cascode $k] [expr {$track($net) + 0.1}]
@@ -275,21 +275,22 @@ foreach cascode {Mp0c Mpmc Mpsc} net {pb vmir vsf} {
 }
 label_net pb m3 59.8 $track(pb) 62.0 [expr {$track(pb) + 1}]
 
-# pb: mirror gate bar and Mn1 drain to the track
+# pb: mirror gate bar, Mp0 drain and Mn1 drain to the track
 set pad_y [expr {$mirror_y - 0.5}]
 riser Mpv 60.3 $pad_y
 pad_via 60.3 $pad_y
 jumper 60.3 $pad_y [track_y pb]
+rect m3 [expr {[sx Mp0 1] - 0.5}] $track(pb) [expr {[sx Mp0 1] + 0.5}] [expr {$drain_y + 0.9}]
 
 # pc: Mpc0 is a diode, its gate bridged over the dummy to the cascode bar
 # on Metal2, and Mn2 drain comes up to it
 tie Mpc0 1
-set pad_y [expr {[top Mp0c] + 0.6}]
+set pad_y [expr {[top Mpmc] + 0.6}]
 riser Mpc0 [sx Mn2 1] $pad_y
 pad_via [sx Mn2 1] $pad_y
-riser Mp0c [sx Mp0c 0] $pad_y
-pad_via [sx Mp0c 0] $pad_y 1
-rect m2 [sx Mn2 1] [expr {$pad_y - 0.3}] [sx Mp0c 0] [expr {$pad_y + 0.3}]
+riser Mpmc [sx Mpmc 0] $pad_y
+pad_via [sx Mpmc 0] $pad_y 1
+rect m2 [sx Mn2 1] [expr {$pad_y - 0.3}] [sx Mpmc 0] [expr {$pad_y + 0.3}]
 label_net pc m3 [expr {[sx Mn2 1] - 0.5}] [expr {$pad_y - 0.5}] [expr {[sx Mn2 1] + 0.5}] [expr {$pad_y + 0.5}]
 
 # Mpc0 sources up to vdd on Metal4
@@ -311,7 +312,7 @@ tie Mn0 1
 set drain_y [expr {$nmos_y + 1.5}]
 foreach name {Mn1 Mn2 Mnl} net {pb pc vlo} {
     strip_via [sx $name 1] $drain_y
-    set target [expr {$net eq "pc" ? [top Mp0c] + 0.6 : [track_y $net]}]
+    set target [expr {$net eq "pc" ? [top Mpmc] + 0.6 : [track_y $net]}]
     jumper [sx $name 1] [expr {$drain_y + 0.4}] $target
 }
 
@@ -327,8 +328,9 @@ set drain_y [expr {$mirror_y + 1.3}]
 jumper 66.0 $drain_y [track_y vcg]
 jumper 136.0 $drain_y [track_y vq]
 set rg_y 55.5
-jumper 26.0 $drain_y $rg_y
-rect m3 5.5 [expr {$rg_y - 0.5}] 26.5 [expr {$rg_y + 0.5}]
+set rg_x [expr {[sx Mpg 1] + 0.5}]
+jumper $rg_x $drain_y $rg_y
+rect m3 5.5 [expr {$rg_y - 0.5}] [expr {$rg_x + 0.5}] [expr {$rg_y + 0.5}]
 label_net rg m3 5.5 [expr {$rg_y - 0.5}] 26.5 [expr {$rg_y + 0.5}]
 
 # LNA replica and Rgf
