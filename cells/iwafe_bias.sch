@@ -141,7 +141,7 @@ N 1360 -650 1360 -380 {lab=rg}
 N 1360 -380 1360 -320 {lab=rg}
 C {devices/lab_pin.sym} 1360 -380 0 1 {name=l4 sig_type=std_logic lab=rg}
 T {83 uA into the LNA replica,
-3.7 mA in M1 at typical} 1480 -710 0 0 0.2 0.2 {}
+4.0 mA in M1 at typical} 1480 -710 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -200 0 0 {name=Mrg
 l=0.13u
