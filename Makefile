@@ -52,7 +52,7 @@ review-runs: netlists layouts
 
 # Each block's shortest benches at the crossings of the specification's ranges, outside CI
 crossings: netlists layouts
-	signoff sim runs/crossings.toml stab s11 nf conv margins --corner ss_hot_low_wcs,ff_hot_low_bcs,ff_cold_high_bcs
+	signoff sim runs/crossings.toml stab s11 nf conv margins --samples 0 --corner ss_hot_low_wcs,ff_hot_low_bcs,ff_cold_high_bcs
 
 test:
 	tclsh tests/all.tcl

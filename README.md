@@ -3,8 +3,8 @@
 iwafe is the receive front end of a 2.4 GHz ISM radio on IHP SG13G2. A cascode LNA with a series
 interstage inductor drives a micromixer, whose Gilbert quad switches at 2.37 GHz and hands a
 30 MHz differential IF to a pair of source followers. Every transistor is sg13_lv, the supply is
-1.08 to 1.32 V and the temperature -40 to 85 C. At typical it draws 8.8 mW and converts with
-19.2 dB of voltage gain from the RF pin to the IF.
+1.08 to 1.32 V and the temperature -40 to 85 C. At typical it draws 8.9 mW and converts with
+18.4 dB of voltage gain from the RF pin to the IF (extracted leaves).
 
 ```
             +--------------------+           +-------------------------+     +-------------+
@@ -18,79 +18,92 @@ interstage inductor drives a micromixer, whose Gilbert quad switches at 2.37 GHz
 
 The four coils (Lg 6.4 nH, Ls 1.5 nH, Lin 3 nH, Ld 6.8 nH, each with a Q of 12 at 2.44 GHz) sit
 in netlist/iwafe.spice around the core, netlist/iwafe_core.spice. The core holds the four leaf
-cells, which are xschem schematics in cells/.
+cells, which are xschem schematics in cells/, each drawn in Magic by a script in layout/. The
+drawn core is 358 by 183 um (65,514 um²):
+
+![the drawn core](doc/layout.png)
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, from one
-`signoff run signoff/iwafe.toml` at the four corners of the locked limits. Nothing is extracted
-yet, and the Verilog-A model is not built, so its rows have no figure.
+Every figure below comes from one `signoff run signoff/iwafe.toml` at the four corners of the
+locked limits, with all four leaves extracted from their layouts (capacitance only) and estimated
+wire loads on the nets between them, unless the row says otherwise. The Verilog-A model is not
+built yet, so its rows have no figure.
 
 | row | limit | tt | slow | cold | fast | worst |
 |---|---|---|---|---|---|---|
-| conversion gain, -50 dBm (dB) | at least 14 | 19.19 | 16.08 | 20.12 | 21.99 | 16.08 |
-| compression, -33 against -50 dBm (dB) | at most 1 | 0.027 | 0.020 | 0.048 | 0.043 | 0.048 |
-| LNA noise figure, 2.40 to 2.48 GHz (dB) | at most 5 | 2.20 | 2.90 | 1.93 | 1.59 | 2.90 |
-| S11, 2.40 to 2.48 GHz (dB) | at most -7 | -29.7 | -18.3 | -19.3 | -18.5 | -18.3 |
-| LNA stability factor mu, 0.1 to 10 GHz | above 1 | 1.386 | 1.409 | 1.355 | 1.352 | 1.352 |
-| supply power (mW) | at most 15 | 8.83 | | | | 8.83 |
+| conversion gain, -50 dBm (dB) | at least 14 | 18.36 | 15.69 | 19.78 | 20.20 | 15.69 |
+| conversion gain, 12 mismatch samples (dB), project row | at least 14 | | 15.38 to 16.21 | 19.41 to 20.38 | | 15.38 |
+| compression, -33 against -50 dBm (dB) | at most 1 | 0.057 | 0.033 | 0.065 | 0.079 | 0.079 |
+| LNA noise figure, 2.40 to 2.48 GHz (dB) | at most 5 | 1.96 | 2.65 | 1.75 | 1.37 | 2.65 |
+| S11, 2.40 to 2.48 GHz (dB) | at most -7 | -26.4 | -16.9 | -18.1 | -18.6 | -16.9 |
+| LNA stability factor mu, 0.1 to 10 GHz | above 1 | 1.223 | 1.243 | 1.181 | 1.203 | 1.181 |
+| supply power (mW) | at most 15 | 8.91 | | | | 8.91 |
+| least saturation margin (V), project row | at least 0.05 | 0.087 | 0.081 | 0.074 | 0.087 | 0.074 |
+| least saturation margin, 12 mismatch samples (V), project row | at least 0.05 | | 0.068 | 0.069 | | 0.068 |
 | cascade IIP3 (dBm), model | at least -22 | | | | | not built |
 | model against transistor gain (dB) | at most 1 | | | | | not built |
-| interstage gain over the plain cascode (dB), stretch | at least 1.5 | 3.15 | | | | 3.15 |
+| interstage gain over the plain cascode (dB), schematic LNA copies, stretch | at least 1.5 | 3.08 | | | | 3.08 |
 | LNA IIP3 (dBm), model, stretch | at least -12 | | | | | not built |
-| IF offset, 12 mismatch samples (mV), reported | | -4.8 to 9.0 (mean 2.1, and 3 sigma) | | | | |
-| front-end noise figure to the IF, SSB (dB), reported | | 8.54 | 10.29 | 7.84 | 7.05 | |
-| front-end noise figure to the IF, DSB (dB), reported | | 5.40 | 7.13 | 4.68 | 3.96 | |
+| IF offset, 12 mismatch samples (mV), reported | | -7.3 to 7.4 (mean and 3 sigma) | | | | |
+| front-end noise figure to the IF, SSB (dB), stretch | at most 7 | 6.84 | 8.51 | 6.19 | 5.58 | 8.51, missed |
+| front-end noise figure to the IF, DSB (dB), reported | | 3.72 | 5.36 | 3.04 | 2.50 | |
+
+`signoff run signoff/iwafe_core.toml` judges the drawn core as a whole: zero DRC errors in the
+kit's KLayout deck and an LVS match for the core and each leaf, and the conversion gain of the
+extracted core with its coils, 18.16 dB at tt and 15.57 dB at slow against at least 14 dB. Its
+verdict is SIGNOFF PASS. The planted layout fault (lop and lon crossed at one quad device) fails
+its LVS.
 
 The front-end noise figure is an estimate. ngspice has no periodic noise analysis and its devices
-are silent in transient, so benches/nf_if.sp takes .noise with the quad held in each LO state,
-folds in the image band, and divides the noise that reaches the IF directly by the conversion gain
-of a short transient. It counts the tail sinks twice, so it reads high.
+are silent in transient, so benches/nf_if.sp takes .noise with the quad held in each LO state and
+with all four switches held off, and counts each noise generator once: those ahead of the switches
+by their density at the signal and image frequencies, the loads and followers by their density at
+the IF. It misses its stretch bound of 7 dB at slow (Design failures, front-end noise figure at
+slow).
 
 The hand budget (budget/friis.tcl, run before the circuits) sets these figures beside the
-simulation:
+simulation on the extracted leaves:
 
-| figure | budget tt | schematic tt | budget slow | schematic slow |
+| figure | budget tt | extracted tt | budget slow | extracted slow |
 |---|---|---|---|---|
-| conversion gain (dB) | 18.66 | 19.19 | 16.16 | 16.08 |
-| noise figure to lna_out (dB) | 3.23 | 2.20 | 4.43 | 2.90 |
+| conversion gain (dB) | 18.66 | 18.36 | 16.16 | 15.69 |
+| noise figure to lna_out (dB) | 3.23 | 1.96 | 4.43 | 2.65 |
 | cascade IIP3 at the rf pin (dBm) | -17.9 | model not built | -16.9 | model not built |
 
 The simulated LNA noise is lower than the budget because the input uses a higher-Q match than the
-plan assumed (doc/design_review.rst, changes from the plan).
+plan assumed (Design review, changes from the plan).
 
 ## Building and checking
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, tclsh with tcllib, and
-`signoff`, the project's sign-off tool. `signoff run` ends with one verdict line, and only
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, Magic, Netgen, KLayout
+with its Python module (`$PYTHON_EXE`), tclsh with tcllib, and `signoff`, the project's sign-off
+tool. `signoff run` ends with one verdict line, and only
 SIGNOFF PASS is signed off. While rows or parts are open, the run ends SIGNOFF OPEN, and
 signoff/pending lists each of them with its reason.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the cells and runs the conv bench at typical, then prints its table of results |
+| `make` | netlists and lays out the cells, runs the conv bench at typical on the extracted leaves, then prints its table of results |
+| `make layouts` | runs each layout script in Magic, leaves and core, into build/layout |
 | `make check` | the tcltest cases (tests/all.tcl), then `signoff run` on each configuration in signoff/ |
-| `make review-runs` | the tail current share at slow and the interstage step-up at every corner |
-| `make crossings` | the shortest benches at ss 1.08 V 85 C (wcs passives), ff 1.08 V 85 C and ff 1.32 V -40 C (bcs passives) |
-| `make schematics` | writes the generated schematics again from their device lists |
+| `make review-runs` | the tail current share at slow (schematic) and the interstage step-up at every corner |
+| `make crossings` | the shortest benches and the margins at ss 1.08 V 85 C (wcs passives), ff 1.08 V 85 C and ff 1.32 V -40 C (bcs passives) |
 
 `bash .ci/run` installs what is missing, runs `make check` and ends with a line of the form
-`N passed, N failed`. On a clean clone on an 8-core machine the whole run took 70 s of wall time
-and 6.2 CPU-minutes. The longest single ngspice run, the comp bench with its two transients, takes
-about 25 s of CPU.
+`N passed, N failed`. CI_WALL_TIME_LINE
 
 ## Files
 
 | path | contents |
 |---|---|
-| cells/iwafe_lna.sch | the LNA, a hand-drawn xschem schematic |
-| cells/*.cell, cells/schematic.tcl | device lists of the bias, mixer and IF buffer, and the script that writes their schematics |
-| cells/iwafe_bias.sch, iwafe_mixer.sch, iwafe_ifbuf.sch | schematics written by cells/schematic.tcl, committed |
+| cells/ | the four leaf cells, hand-drawn xschem schematics |
+| layout/ | a Magic script for each leaf and one for the core, and the script that draws doc/layout.png |
 | netlist/ | the hand-written levels above the leaf cells and the coil model |
 | benches/ | ngspice decks, one a bench, and their Tcl post scripts |
 | tcl/measure.tcl | tone amplitude at a bin, IIP3, compression step and the Friis sums |
 | budget/friis.tcl | the hand budget of gain, noise and IIP3 |
-| signoff/ | the configuration, the locked limits (a copy) and the pending list |
+| signoff/ | the two configurations (the front end on its extracted leaves, and the drawn core), the locked limits (a copy) and the pending list |
 | runs/crossings.toml | the crossing corners, for `make crossings` |
-| tests/ | tcltest cases, their inputs in tests/cases/, and the planted fault in tests/faults/ |
-| doc/ | the design review table and the design failures met so far |
+| tests/ | tcltest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | the design review table, the design failures met so far and the layout picture |

@@ -49,7 +49,9 @@ instance of 4 um with m=48, so the schematic and the extracted LNA carry the sam
 ## LNA replica current
 
 A 1:48 replica fed with 3.6 mA / 48 = 75 uA gave only 3.30 mA in M1, because of the DC drop on Ls
-and the replica's larger Vds. It is fed with 80 uA now, which gives 3.72 mA at typical.
+and the replica's larger Vds. The first cut fed it with 80 uA, which gave 3.72 mA at typical. Since
+the mirror reference became a diode (see below), Mpg is 100 um against Mp0's 60 um, and M1 carries
+3.96 mA at typical.
 
 ## ngspice analysis traps in the noise bench
 
@@ -112,3 +114,48 @@ the leaves label the inner nets it needs.
 
 `wrdata nf_if_rf_$state.dat` made ngspice look for a variable named state.dat. The files are now
 named nf_if_rf_1 and so on, without an extension.
+
+## Negative margins hidden by compose
+
+The margins bench first built its vector with `compose margins values $&a $&b ...`. ngspice read
+a negative value as a minus sign, so it was subtracted from the value before it: at ff, 1.08 V and
+85 C, Mp0 at 0.079 V and Mp0c at -0.021 V came out as one element of 0.058 V, and the row read met.
+A post script (benches/margins.tcl) now reads every margin from a table the deck prints and takes
+the least, with tcltest cases that put a negative margin first and last.
+
+## Reference cascode out of saturation at ff, 1.08 V, 85 C
+
+In the low-voltage cascode reference, Mp0's Vsd and Mp0c's Vsd add up to Mp0's Vsg. At ff with
+1.08 V and 85 C the PMOS threshold is low and Vsg left only 58 mV for both, so Mp0c sat 21 mV
+inside triode (a crossing outside CI, masked by the compose fault above). Halving the pb row's
+width, lengthening it to 2 um, or widening the cascodes each left a device below 50 mV somewhere.
+Mp0 is now a plain diode and Mp0c is gone, which leaves every device 74 mV or more over Vdsat at
+the seven corners. The cascoded copies no longer sit at the reference's Vds, so every branch
+carries a few percent less current, and Mpg went from 96 to 100 um to give most of it back to the
+LNA.
+
+## Tie strips and guard rings without metal
+
+The mixer's inner p+ tie strips (beside each quad row, by the sinks and by the input stage) had no
+metal path to vss, and neither had the default guard rings of the LNA's Rd and Rg. LVS and
+extraction merged them into vss through the substrate, so both passed. Counting only ties wired to
+vss, the quad's N+ lay up to 46 um from a tie, against 20 um for LU.b. The strips are now strapped
+to the vss rail (8.8 um at most), and Rd and Rg are drawn without guard rings.
+
+## Extracted transients too slow for CI
+
+The extracted leaves split every device into fingers, and one conversion transient of 96.7 ns at a
+4.17 ps step limit took about 5 CPU-minutes, which put a CI run over 30 minutes. The transients now
+settle for 15 ns and measure one IF period (79 LO periods) at an 8.33 ps step limit. On the
+schematic at tt the gain moved by 0.007 dB against the long window.
+
+## Front-end noise figure at slow
+
+The stretch bound of 7 dB SSB on frontend_nf_ssb holds at tt, cold and fast and is missed at slow.
+First the estimate was made to count every generator once (8.74 dB at slow, schematic). Then the
+tail sinks were degenerated, which took them from 17% to 9% of the added noise (8.47 dB, extracted
+leaves). The LNA alone sets a floor: with a noiseless mixer the SSB figure would be twice the LNA's
+noise factor, 5.6 dB at slow, and the mixer, loads and followers would have to add less than a
+third of what they add now. At slow the conversion gain from the source is 9.3 dB, against 12.2 dB
+at tt, so the loads and followers weigh twice as much there. Closing the gap needs more gain at
+slow, which the compression row and the headroom at cold leave little room for. It stays open.
