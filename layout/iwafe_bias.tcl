@@ -1,5 +1,7 @@
 # Layout of iwafe_bias, run from the project root by make build/layout/iwafe_bias.gds
 
+source [file join [file dirname [file normalize [info script]]] extblock.tcl]
+
 drc off
 cellname create iwafe_bias
 load iwafe_bias
@@ -396,18 +398,6 @@ cd build/layout
 writeall force iwafe_bias {*}$devices
 gds write iwafe_bias.gds
 
-# Magic writes rppd without EXTBlock (111/0), which the kit's deck requires
-# around the resistor poly (Rppd.d), so it is added to the written GDS here
-exec $env(PYTHON_EXE) -c {
-import klayout.db as db
-layout = db.Layout()
-layout.read("iwafe_bias.gds")
-block = layout.layer(111, 0)
-for cell in layout.each_cell():
-    if cell.name.startswith("rppd"):
-        poly = db.Region(cell.shapes(layout.layer(5, 0))) + db.Region(cell.shapes(layout.layer(128, 0)))
-        cell.shapes(block).insert(poly.merged().sized(180))
-layout.write("iwafe_bias.gds")
-}
+add_extblock iwafe_bias.gds
 cd ../..
 quit -noprompt

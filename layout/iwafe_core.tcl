@@ -1,5 +1,7 @@
 # Layout of iwafe_core, run from the project root after the four leaves (make layouts)
 
+source [file join [file dirname [file normalize [info script]]] extblock.tcl]
+
 drc off
 cellname create iwafe_core
 load iwafe_core
@@ -204,18 +206,6 @@ pin vdd metal2 $vdd_x1 [expr {$height - 3}] $vdd_x2 $height
 save iwafe_core
 gds write iwafe_core
 
-# Magic writes rppd without EXTBlock (111/0), which the kit's deck requires
-# around the resistor poly (Rppd.d), so it is added to the written GDS here
-exec $env(PYTHON_EXE) -c {
-import klayout.db as db
-layout = db.Layout()
-layout.read("iwafe_core.gds")
-block = layout.layer(111, 0)
-for cell in layout.each_cell():
-    if cell.name.startswith("rppd"):
-        poly = db.Region(cell.shapes(layout.layer(5, 0))) + db.Region(cell.shapes(layout.layer(128, 0)))
-        cell.shapes(block).insert(poly.merged().sized(180))
-layout.write("iwafe_core.gds")
-}
+add_extblock iwafe_core.gds
 cd ../..
 quit -noprompt

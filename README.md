@@ -98,7 +98,7 @@ signoff/pending lists each of them with its reason.
 | path | contents |
 |---|---|
 | cells/ | the four leaf cells, hand-drawn xschem schematics |
-| layout/ | a Magic script for each leaf and one for the core, and the script that draws doc/layout.png |
+| layout/ | a Magic script for each leaf and one for the core, their shared drawing procs, and the script that draws doc/layout.png |
 | netlist/ | the hand-written levels above the leaf cells and the coil model |
 | benches/ | ngspice decks, one a bench, and their Tcl post scripts |
 | tcl/measure.tcl | tone amplitude at a bin, IIP3, compression step and the Friis sums |
