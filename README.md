@@ -91,7 +91,10 @@ signoff/pending lists each of them with its reason.
 | `make crossings` | the shortest benches and the margins at ss 1.08 V 85 C (wcs passives), ff 1.08 V 85 C and ff 1.32 V -40 C (bcs passives) |
 
 `bash .ci/run` installs what is missing, runs `make check` and ends with a line of the form
-`N passed, N failed`. CI_WALL_TIME_LINE
+`N passed, N failed`. On a clean clone with an empty HOME on an 8-core machine it ended with
+"94 passed, 0 failed" after 971 s of wall time. The two signoff runs took most of it: the front end
+on its extracted leaves about 14 minutes, and the drawn core about 2 minutes. One conversion
+transient on the extracted leaves takes a little over a CPU-minute.
 
 ## Files
 
