@@ -1,6 +1,7 @@
 # Layout of iwafe_bias, run from the project root by make build/layout/iwafe_bias.gds
 
 source [file join [file dirname [file normalize [info script]]] extblock.tcl]
+source [file join [file dirname [file normalize [info script]]] shapes.tcl]
 
 drc off
 cellname create iwafe_bias
@@ -8,16 +9,6 @@ load iwafe_bias
 
 set width 210
 set height 76
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc fail {message} {
-    puts "Error: $message"
-    quit -noprompt
-}
 
 # One generated device with its lower left corner at x y. The generator may
 # round a size, so we read back what it drew and stop on any difference.
@@ -106,16 +97,6 @@ proc jumper {x y1 y2} {
     rect m4 [expr {$x - 0.5}] [expr {min($y1, $y2)}] [expr {$x + 0.5}] [expr {max($y1, $y2)}]
 }
 
-# Vias from metal$low up to metal$high on one rectangle (metal6 is TopMetal1)
-proc stack {low high x1 y1 x2 y2} {
-    for {set level $low} {$level < $high} {incr level} {
-        rect metal$level $x1 $y1 $x2 $y2
-        rect metal[expr {$level + 1}] $x1 $y1 $x2 $y2
-        set inset [expr {$level == 5 ? 0.42 : 0.06}]
-        rect via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    }
-}
-
 # M2 from a strip out of its device to y
 proc extend {name k y} {
     set x [sx $name $k]
@@ -140,12 +121,6 @@ proc join_bars {first final} {
 proc label_net {name layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
 }
 
 # PMOS mirror, gate pb: one row, bar below, sources up to vdd on the even strips.
@@ -197,14 +172,7 @@ foreach name {Cbg Cbc Cbm Cbl Cbq Cbs} index {0 1 2 3 4 5} {
 }
 
 # Supply rails, ties and the shared n-well
-foreach {name y1 y2} [list vss 0 2 vdd [expr {$height - 2}] $height] {
-    rect m1 0 $y1 $width $y2
-    rect m2 0 $y1 $width $y2
-    rect via1 0.3 [expr {$y1 + 0.3}] [expr {$width - 0.3}] [expr {$y2 - 0.3}]
-    box values 0um ${y1}um ${width}um ${y2}um
-    label $name c m2
-    port make
-}
+rails $width $height
 set ring_top 73.0
 foreach {x1 y1 x2 y2} [list \
         0.2 0.5 [expr {$width - 0.2}] 1.5 \

@@ -1,39 +1,15 @@
 # Layout of iwafe_core, run from the project root after the four leaves (make layouts)
 
 source [file join [file dirname [file normalize [info script]]] extblock.tcl]
+source [file join [file dirname [file normalize [info script]]] shapes.tcl]
 
 drc off
 cellname create iwafe_core
 load iwafe_core
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc fail {message} {
-    puts "Error: $message"
-    quit -noprompt
-}
-
-# Vias from metal$low up to metal$high on one rectangle
-proc stack {low high x1 y1 x2 y2} {
-    for {set level $low} {$level < $high} {incr level} {
-        rect metal$level $x1 $y1 $x2 $y2
-        rect metal[expr {$level + 1}] $x1 $y1 $x2 $y2
-        rect via$level [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
-    }
-}
-
 proc label_net {name layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label_net $name $layer $x1 $y1 $x2 $y2
-    port make
 }
 
 # One leaf from build/layout with its lower left corner at x y. Every wire

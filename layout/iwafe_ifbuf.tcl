@@ -1,5 +1,7 @@
 # Layout of iwafe_ifbuf, run from the project root by make build/layout/iwafe_ifbuf.gds
 
+source [file join [file dirname [file normalize [info script]]] shapes.tcl]
+
 drc off
 cellname create iwafe_ifbuf
 load iwafe_ifbuf
@@ -10,17 +12,6 @@ set pitch 0.88
 set contact0 0.15
 set gate0 0.59
 set pad 0.15
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
 
 proc contact_x {x i} {expr {$x + $::contact0 + $i * $::pitch}}
 proc gate_x {x j} {expr {$x + $::gate0 + $j * $::pitch}}
@@ -87,14 +78,7 @@ set sink_drains {A B A B A B}
 row sinks $sink_x $sink_y 5 0.5 12 1 0
 
 # Supply rails
-foreach {name y1 y2} [list vss 0 2 vdd [expr {$height - 2}] $height] {
-    rect m1 0 $y1 $width $y2
-    rect m2 0 $y1 $width $y2
-    rect via1 0.3 [expr {$y1 + 0.3}] [expr {$width - 0.3}] [expr {$y2 - 0.3}]
-    box values 0um ${y1}um ${width}um ${y2}um
-    label $name c m2
-    port make
-}
+rails $width $height
 
 # Substrate tie ring
 set ring_top [expr {$height - 2.9}]

@@ -23,12 +23,12 @@ pin vdd metal2 0 [expr {$height - 3}] 3 $height
 
 # Passives. The generator caps a MIM side at 30 um, the kit's rules do not,
 # so Cblk and Cbyp are drawn whole with a wider limit.
-place Cblk cap_cmim 3 4.5 {64.2 64.2} w 63 l 63 wmax 75 lmax 75
-place Cbyp cap_cmim 70 4.5 {53.2 53.2} w 52 l 52 wmax 75 lmax 75
-place Cex cap_cmim 70.4 61 {18.2 18.2} w 17 l 17
-place Cd1 cap_cmim 121.8 61 {9.2 9.2} w 8 l 8
-place Cs2 cap_cmim 121.8 70.7 {9.2 9.2} w 8 l 8
-place Rd rppd 135.22 74.32 {2 3.46} w 2 l 2.6 bar 0 guard 0
+generate Cblk cap_cmim 3 4.5 {64.2 64.2} w 63 l 63 wmax 75 lmax 75
+generate Cbyp cap_cmim 70 4.5 {53.2 53.2} w 52 l 52 wmax 75 lmax 75
+generate Cex cap_cmim 70.4 61 {18.2 18.2} w 17 l 17
+generate Cd1 cap_cmim 121.8 61 {9.2 9.2} w 8 l 8
+generate Cs2 cap_cmim 121.8 70.7 {9.2 9.2} w 8 l 8
+generate Rd rppd 135.22 74.32 {2 3.46} w 2 l 2.6 bar 0 guard 0
 box 0 0 0 0
 magic::gencell sg13g2::rppd Rg w 0.5 l 19.2 bar 0 guard 0
 select cell Rg
@@ -43,7 +43,7 @@ set xe [expr {$x0 + 3 * $pitch + 6.42}]
 set rows {M1 63 M2 71.5}
 foreach {device y} $rows {
     for {set k 0} {$k < 4} {incr k} {
-        place ${device}_$k sg13_lv_nmos [expr {$x0 + $k * $pitch}] $y {6.42 4.74} \
+        generate ${device}_$k sg13_lv_nmos [expr {$x0 + $k * $pitch}] $y {6.42 4.74} \
             w 4 l 0.13 nf 12 conn_gates 1
     }
 }

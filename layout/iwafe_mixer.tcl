@@ -9,7 +9,7 @@ source [file join [file dirname [file normalize [info script]]] extblock.tcl]
 # NMOS rows: gates joined by the generator, Metal2 on every source and drain strip
 proc mos {name x y w l fingers} {
     set pitch [expr {$l + 0.38}]
-    place $name sg13_lv_nmos $x $y [list [expr {$pitch * $fingers + 0.3}] [expr {$w + 0.74}]] \
+    generate $name sg13_lv_nmos $x $y [list [expr {$pitch * $fingers + 0.3}] [expr {$w + 0.74}]] \
         w $w l $l nf $fingers guard 0 conn_gates 1 viagate 0
 }
 
@@ -53,24 +53,24 @@ pin vss metal2 0 0 3 3
 pin vdd metal2 0 [expr {$height - 3}] 3 $height
 
 # Capacitors: Cta and Ctb are drawn whole above the generator's 30 um limit
-place Cc cap_cmim 3 4 {21.2 21.2} w 20 l 20
-place Cm cap_cmim 3 30 {21.2 21.2} w 20 l 20
-place Cta cap_cmim 44 4 {37.2 37.2} w 36 l 36 wmax 36 lmax 36
-place Ctb cap_cmim 44 44 {37.2 37.2} w 36 l 36 wmax 36 lmax 36
-place Cln cap_cmim 120 27.3 {21.2 21.2} w 20 l 20
-place Clp cap_cmim 120 51.5 {21.2 21.2} w 20 l 20
-place Cif cap_cmim 92 62 {26.2 26.2} w 25 l 25
+generate Cc cap_cmim 3 4 {21.2 21.2} w 20 l 20
+generate Cm cap_cmim 3 30 {21.2 21.2} w 20 l 20
+generate Cta cap_cmim 44 4 {37.2 37.2} w 36 l 36 wmax 36 lmax 36
+generate Ctb cap_cmim 44 44 {37.2 37.2} w 36 l 36 wmax 36 lmax 36
+generate Cln cap_cmim 120 27.3 {21.2 21.2} w 20 l 20
+generate Clp cap_cmim 120 51.5 {21.2 21.2} w 20 l 20
+generate Cif cap_cmim 92 62 {26.2 26.2} w 25 l 25
 
 # Resistors
-place Rm rppd 28.5 26 {0.5 20.86} w 0.5 l 20 bar 0 guard 0
-place Rpa rppd 40 86 {2 7.86} w 2 l 7 bar 0 guard 0
-place Rpb rppd 46 86 {2 7.86} w 2 l 7 bar 0 guard 0
-place Rsa rppd 84 5 {12 10.86} w 12 l 10 bar 0 guard 0
-place Rsb rppd 102 5 {12 10.86} w 12 l 10 bar 0 guard 0
-place Rln rppd 115 42.14 {0.5 5.86} w 0.5 l 5 bar 0 guard 0
-place Rlp rppd 115 52 {0.5 5.86} w 0.5 l 5 bar 0 guard 0
-place Rldp rppd 94 90 {2 4.06} w 2 l 3.2 bar 0 guard 0
-place Rldn rppd 100 90 {2 4.06} w 2 l 3.2 bar 0 guard 0
+generate Rm rppd 28.5 26 {0.5 20.86} w 0.5 l 20 bar 0 guard 0
+generate Rpa rppd 40 86 {2 7.86} w 2 l 7 bar 0 guard 0
+generate Rpb rppd 46 86 {2 7.86} w 2 l 7 bar 0 guard 0
+generate Rsa rppd 84 5 {12 10.86} w 12 l 10 bar 0 guard 0
+generate Rsb rppd 102 5 {12 10.86} w 12 l 10 bar 0 guard 0
+generate Rln rppd 115 42.14 {0.5 5.86} w 0.5 l 5 bar 0 guard 0
+generate Rlp rppd 115 52 {0.5 5.86} w 0.5 l 5 bar 0 guard 0
+generate Rldp rppd 94 90 {2 4.06} w 2 l 3.2 bar 0 guard 0
+generate Rldn rppd 100 90 {2 4.06} w 2 l 3.2 bar 0 guard 0
 
 # Input stage
 # M1m and M2m share one 20-finger row with sources on the even strips. The drain

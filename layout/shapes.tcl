@@ -1,4 +1,4 @@
-# Drawing procs shared by the LNA and mixer layout scripts
+# Drawing procs shared by the layout scripts
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -22,8 +22,27 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# Magic exits 0 after a Tcl error, so a failed check prints a line that the
+# tests look for and quits before any GDS is written
+proc fail {message} {
+    puts "Error: $message"
+    quit -noprompt
+}
+
+# vss along the bottom and vdd along the top, 2 um of Metal1 and Metal2, labelled as ports
+proc rails {width height} {
+    foreach {name y1 y2} [list vss 0 2 vdd [expr {$height - 2}] $height] {
+        rect m1 0 $y1 $width $y2
+        rect m2 0 $y1 $width $y2
+        rect via1 0.3 [expr {$y1 + 0.3}] [expr {$width - 0.3}] [expr {$y2 - 0.3}]
+        box values 0um ${y1}um ${width}um ${y2}um
+        label $name c m2
+        port make
+    }
+}
+
 # Place a generated device with its lower left corner at x y, then check its drawn size
-proc place {name device x y size args} {
+proc generate {name device x y size args} {
     box 0 0 0 0
     magic::gencell sg13g2::$device $name {*}$args
     select cell $name

@@ -22,7 +22,7 @@ proc scratch_folder {} {
     set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
     set folder [file join $base iwafe_bias_layout_[pid]_[clock clicks]]
     file mkdir [file join $folder build layout]
-    file copy [file join $::root layout extblock.tcl] $folder
+    file copy [file join $::root layout extblock.tcl] [file join $::root layout shapes.tcl] $folder
     return $folder
 }
 

@@ -22,6 +22,7 @@ proc scratch_folder {} {
     set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
     set folder [file join $base iwafe_layout_[pid]_[clock clicks]]
     file mkdir [file join $folder build layout]
+    file copy [file join $::root layout shapes.tcl] $folder
     return $folder
 }
 
