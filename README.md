@@ -92,7 +92,7 @@ signoff/pending lists each of them with its reason.
 
 `bash .ci/run` installs what is missing, runs `make check` and ends with a line of the form
 `N passed, N failed`. On a clean clone with an empty HOME on an 8-core machine it ended with
-"94 passed, 0 failed" after 971 s of wall time. The two signoff runs took most of it: the front end
+"94 passed, 0 failed" after 1120 s of wall time. The two signoff runs took most of it: the front end
 on its extracted leaves about 14 minutes, and the drawn core about 2 minutes. One conversion
 transient on the extracted leaves takes a little over a CPU-minute.
 
