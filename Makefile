@@ -10,7 +10,7 @@ LAYOUTS := $(CELLS:%=build/layout/%.gds) build/layout/iwafe_core.gds
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all netlists layouts conv check test signoff review-runs crossings clean
+.PHONY: all netlists layouts model conv check test signoff review-runs crossings clean
 
 all: conv
 
@@ -39,6 +39,13 @@ build/layout/%.gds: layout/%.tcl
 # The core reads the leaves' .mag files
 build/layout/iwafe_core.gds: $(CELLS:%=build/layout/%.gds)
 
+# The Verilog-A model, compiled by OpenVAF
+model: build/iwafe.osdi
+
+build/iwafe.osdi: model/iwafe.va
+	@mkdir -p build
+	openvaf $< -o $@
+
 # Main job: the front end at typical, then its table of results
 conv: netlists layouts
 	signoff sim signoff/iwafe.toml conv --corner tt
@@ -57,7 +64,7 @@ crossings: netlists layouts
 test:
 	tclsh tests/all.tcl
 
-signoff: netlists layouts
+signoff: netlists layouts model
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
