@@ -481,3 +481,136 @@ crossings after the changes, and every row held:
      - 1.41 dB
      - -18.5 dB
      - 1.260, 0.087 V
+
+The Verilog-A model
+-------------------
+
+model/iwafe.va is one module with ports rf, lop, lon, ifp, ifn and vss. The pin sees a series R,
+L and C to vss, with a white noise voltage in series ahead of it. The pin voltage drives the LNA,
+a transconductance with a cubic term, into the mixer. The mixer adds its own cubic term in the RF
+current, keeps the share of that current that the quad steers, and multiplies it by
+tanh(V(lop, lon) / v_sw). The product flows into the load across the quad outputs, a resistor and
+a capacitor, and the followers copy that voltage to ifp and ifn with a gain and an output
+resistance about the IF common mode. The LO ports draw no current.
+
+benches/model.tcl finds every parameter at the corner from short runs on the extracted leaves
+(`signoff help spec`, command benches):
+
+- The series R, L and C are fitted to the input impedance from an .ac over 2.40 to 2.48 GHz.
+- The LNA's transconductance and cubic term come from the RF pin voltage and the current into the
+  mixer at -50 and -30 dBm. The current is read from an ammeter that the bench puts between
+  lna_out and the mixer, in a copy of netlist/iwafe_core.spice made at run time.
+- The mixer's cubic term comes from the IF voltage over that current at the same two levels.
+- The load R and C and the followers' gain and output resistance come from .ac runs at 30 MHz
+  with one ampere across the quad outputs and then across the IF outputs.
+- The switching width is 2 Id/gm of a quad device at the LO crossing, divided by the LO's share
+  that reaches the quad gates (an .ac from the LO sources at 2.37 GHz).
+- The steered share is what the measured conversion at -50 dBm needs, given the tanh of the
+  bench's LO waveform and the measured load and followers.
+- The input noise is set from the front end's SSB noise figure to the IF (benches/nf_if.sp),
+  v_n^2 = 4 k T0 Rs (F - 1), never from the LNA's noise figure, which leaves out the mixer, the
+  followers and the image.
+
+The model then runs the conversion at -50 dBm and two tones at 2.40 and 2.41 GHz at -40, -35 and
+-30 dBm a tone, once whole and once with the mixer's cubic term removed for the LNA's own
+intercept. The IM3 products at 20 and 50 MHz are taken in a 100 ns window, and the worse of the
+two intercepts is the figure.
+
+The parameters and results below come from ``signoff sim signoff/iwafe.toml model`` on the
+extracted leaves (tt in one run, the other three corners in a second). The figures of the last
+five rows are the model's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter or figure
+     - tt
+     - slow
+     - cold
+     - fast
+   * - input R, L, C (ohm, nH, fF)
+     - 47.2, 6.21, 689
+     - 44.1, 6.42, 732
+     - 45.9, 6.31, 737
+     - 49.9, 6.04, 645
+   * - LNA transconductance (mS)
+     - 65.1
+     - 54.7
+     - 64.8
+     - 75.3
+   * - LNA intercept at the pin (mV), from an expanding cubic term
+     - 209
+     - 272
+     - 260
+     - 272
+   * - mixer intercept current (mA)
+     - 5.10
+     - 5.37
+     - 4.84
+     - 5.51
+   * - steered share of the RF current
+     - 0.41
+     - 0.40
+     - 0.42
+     - 0.39
+   * - switching width at the LO ports (mV)
+     - 188
+     - 189
+     - 160
+     - 185
+   * - load across the quad outputs (ohm, pF)
+     - 686, 1.08
+     - 656, 1.18
+     - 797, 1.18
+     - 725, 0.98
+   * - SSB noise figure behind the input noise (dB)
+     - 6.84
+     - 8.51
+     - 6.19
+     - 5.58
+   * - conversion gain, model (dB)
+     - 18.36
+     - 15.69
+     - 19.78
+     - 20.19
+   * - model against transistors (dB)
+     - 0.002
+     - 0.002
+     - 0.004
+     - 0.005
+   * - cascade IIP3, model (dBm)
+     - -12.2
+     - -9.8
+     - -12.7
+     - -13.4
+   * - IM3 slope of the cascade, model
+     - 3.03
+     - 3.02
+     - 3.02
+     - 3.02
+   * - LNA IIP3, model (dBm)
+     - -3.4
+     - -1.4
+     - -1.3
+     - -1.7
+
+The mixer sets the cascade intercept, since the LNA's own cubic term is small and expanding. The
+budget (budget/friis.tcl) had planned 56 mV at the LNA and 3 mA at the mixer, for
+-17.9 dBm at tt; the model gives -12.2 dBm. The model agrees with the transistors to within
+0.01 dB at -50 dBm because its steered share is set from that very run. What the agreement tests is
+the rest of the model: the fitted input network, which sets the pin voltage, and the tanh of the
+bench's LO, the load and the followers, which must reproduce the measured conversion.
+
+The planted model fault draws the quad's tail sinks at an eighth of their size, Mqa and Mqb with
+0.63 um fingers and Rsa and Rsb 1.5 um wide, in the schematic and in the layout. The replica is
+left as it was, so each tail carries 75 uA in place of 652 uA at tt (schematic operating point).
+One faulted model run on the extracted leaves at tt (``signoff sim signoff/iwafe.toml model``
+on a patched copy) gave a cascade IIP3 of -25.6 dBm against the bound of at least -22 dBm, with a
+mixer intercept current of 1.63 mA and a conversion gain of 14.3 dB. The fault was declared on
+iip3_cascade after that run, and the faults check of every CI run repeats it at all four corners.
+On the schematic the same fault gave -27.7 dBm at tt and -25.2 dBm at slow.
+A first version of the fault drew only the resistors narrower, which left the tails at a fifth of
+their current. The quad's source impedance then rose and more of the RF current went into Rpa and
+Rpb, so the quad did not clip, and the model gave -19.8 dBm at tt and -17.1 dBm at slow on the
+extracted leaves, above the bound (Design failures, tail fault too weak).

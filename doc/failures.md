@@ -159,3 +159,29 @@ noise factor, 5.6 dB at slow, and the mixer, loads and followers would have to a
 third of what they add now. At slow the conversion gain from the source is 9.3 dB, against 12.2 dB
 at tt, so the loads and followers weigh twice as much there. Closing the gap needs more gain at
 slow, which the compression row and the headroom at cold leave little room for. It stays open.
+
+## Model two-tone below the simulator's floor
+
+The first model bench took its two tones at -50, -45 and -40 dBm a tone. At tt the IM3 products
+at -50 and -45 dBm lay on a floor about 78 dB below the tones, so the fitted slopes were 2.9 for the
+cascade and 1.6 for the LNA alone, and the LNA's intercept came out at +71 dBm. The floor was the
+transient's own error at an 8.33 ps step limit, not the model. The model's two-tone runs now use a
+2 ps step limit with reltol 1e-6, which puts the floor about 100 dB down, and levels of -40, -35
+and -30 dBm, where the slopes are 3.03 (cascade) and 3.00 (LNA alone).
+
+## One-point AC sweeps indexed as vectors
+
+`ac lin 2 30e6 31e6` in the model bench gave one data row, so `zx[0]` failed as indexing a scalar.
+ngspice went on past the error, and the bench then stopped on a missing printed value four
+minutes later. The single-frequency runs are now `ac lin 1 f f` with scalars, and the bench fails
+on any line of the log that reports an error or a vector that is not available.
+
+## Tail fault too weak
+
+The planted model fault first drew only Rsa and Rsb narrower, 1.5 um in place of 12 um. With the
+replica unchanged, the tails fell to a fifth of their current (136 uA against 652 uA at tt), the
+quad's source impedance rose, and more of the RF current went into Rpa and Rpb in place of the
+quad. The mixer's intercept current only halved, and the model gave -19.8 dBm at tt and -17.1 dBm
+at slow on the extracted leaves, so iip3_cascade still held. The fault now draws the sinks whole at
+an eighth of their size, with Mqa and Mqb narrower too, which leaves each tail an eighth of its
+current.
