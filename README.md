@@ -25,29 +25,33 @@ drawn core is 358 by 183 um (65,514 um²):
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/iwafe.toml` at the four corners of the
-locked limits, with all four leaves extracted from their layouts (capacitance only) and estimated
-wire loads on the nets between them, unless the row says otherwise. The Verilog-A model is not
-built yet, so its rows have no figure.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), has the full characteristics, the budget
+against simulation, the noise and dynamic range, and the long sweeps with their curves. Its table of
+characteristics is repeated here. Unless a row says otherwise, each figure comes from
+`signoff run signoff/iwafe.toml` on 2026-12-24, the CI run, with all four leaves extracted from
+their layouts (capacitance only) and estimated wire loads on the nets between them. Rows marked
+model come from the Verilog-A model in the same run, with its parameters from block runs on the
+extracted leaves at that corner.
 
-| row | limit | tt | slow | cold | fast | worst |
-|---|---|---|---|---|---|---|
-| conversion gain, -50 dBm (dB) | at least 14 | 18.36 | 15.69 | 19.78 | 20.20 | 15.69 |
-| conversion gain, 12 mismatch samples (dB), project row | at least 14 | | 15.38 to 16.21 | 19.41 to 20.38 | | 15.38 |
-| compression, -33 against -50 dBm (dB) | at most 1 | 0.057 | 0.033 | 0.065 | 0.079 | 0.079 |
-| LNA noise figure, 2.40 to 2.48 GHz (dB) | at most 5 | 1.96 | 2.65 | 1.75 | 1.37 | 2.65 |
-| S11, 2.40 to 2.48 GHz (dB) | at most -7 | -26.4 | -16.9 | -18.1 | -18.6 | -16.9 |
-| LNA stability factor mu, 0.1 to 10 GHz | above 1 | 1.223 | 1.243 | 1.181 | 1.203 | 1.181 |
-| supply power (mW) | at most 15 | 8.91 | | | | 8.91 |
-| least saturation margin (V), project row | at least 0.05 | 0.087 | 0.081 | 0.074 | 0.087 | 0.074 |
-| least saturation margin, 12 mismatch samples (V), project row | at least 0.05 | | 0.068 | 0.069 | | 0.068 |
-| cascade IIP3 (dBm), model | at least -22 | | | | | not built |
-| model against transistor gain (dB) | at most 1 | | | | | not built |
-| interstage gain over the plain cascode (dB), schematic LNA copies, stretch | at least 1.5 | 3.08 | | | | 3.08 |
-| LNA IIP3 (dBm), model, stretch | at least -12 | | | | | not built |
-| IF offset, 12 mismatch samples (mV), reported | | -7.3 to 7.4 (mean and 3 sigma) | | | | |
-| front-end noise figure to the IF, SSB (dB), stretch | at most 7 | 6.84 | 8.51 | 6.19 | 5.58 | 8.51, missed |
-| front-end noise figure to the IF, DSB (dB), reported | | 3.72 | 5.36 | 3.04 | 2.50 | |
+| parameter | conditions | limit | tt | slow | cold | fast | min | max | source |
+|---|---|---|---|---|---|---|---|---|---|
+| conversion gain (dB) | -50 dBm at 2.40 GHz, RF pin to IF | at least 14 | 18.36 | 15.69 | 19.78 | 20.20 | 15.69 | 20.20 | extracted |
+| conversion gain, 12 mismatch samples (dB) | as above | at least 14 | | 15.38 to 16.21 | 19.41 to 20.38 | | 15.38 | 20.38 | extracted |
+| gain change, -33 against -50 dBm (dB) | single tones | at most 1 | 0.057 | 0.033 | 0.065 | 0.079 | 0.033 | 0.079 | extracted |
+| LNA noise figure (dB) | 2.40 to 2.48 GHz, to lna_out, mixer attached | at most 5 | 1.96 | 2.65 | 1.75 | 1.37 | 1.37 | 2.65 | extracted |
+| S11 (dB) | 2.40 to 2.48 GHz, highest | at most -7 | -26.4 | -16.9 | -18.1 | -18.6 | -26.4 | -16.9 | extracted |
+| cascade IIP3 (dBm) | 2.40 and 2.41 GHz | at least -22 | -12.2 | -9.8 | -12.7 | -13.4 | -13.4 | -9.8 | model |
+| model against transistor gain (dB) | -50 dBm | at most 1 | 0.002 | 0.002 | 0.004 | 0.005 | 0.002 | 0.005 | model and extracted |
+| LNA stability factor mu | 0.1 to 10 GHz, lowest | above 1 | 1.223 | 1.243 | 1.181 | 1.203 | 1.181 | 1.243 | extracted |
+| supply power (mW) | LO running, iref counted | at most 15 | 8.91 | | | | | | extracted |
+| least saturation margin (V) | LO at its crossing | at least 0.05 (project) | 0.087 | 0.081 | 0.074 | 0.087 | 0.074 | 0.087 | extracted |
+| LNA IIP3 (dBm), stretch | 2.40 and 2.41 GHz | at least -12 | -3.4 | | | | | | model |
+| interstage gain (dB), stretch | against the cascode without Lin | at least 1.5 | 3.08 | | | | | | schematic |
+| front-end noise figure, SSB (dB), stretch | to the IF, image folded in | at most 7 | 6.84 | 8.51 | 6.19 | 5.58 | 5.58 | 8.51, missed | extracted, .noise estimate |
+| front-end noise figure, DSB (dB), reported | to the IF | | 3.72 | 5.36 | 3.04 | 2.50 | 2.50 | 5.36 | extracted, .noise estimate |
+| IF offset (mV), reported | 12 mismatch samples, mean and 3 sigma | | -7.3 to 7.4 | | | | | | extracted |
+| 1 dB compression point (dBm) | available RF power, `make compression` | | -20.0 | -17.9 | | | | | extracted |
+| transistor two-tone IIP3 (dBm) | `make two-tone` | | TWO_TONE_TT | TWO_TONE_SLOW | | | | | extracted |
 
 `signoff run signoff/iwafe_core.toml` judges the drawn core as a whole: zero DRC errors in the
 kit's KLayout deck and an LVS match for the core and each leaf, and the conversion gain of the
@@ -55,24 +59,14 @@ extracted core with its coils, 18.16 dB at tt and 15.57 dB at slow against at le
 verdict is SIGNOFF PASS. The planted layout fault (lop and lon crossed at one quad device) fails
 its LVS.
 
-The front-end noise figure is an estimate. ngspice has no periodic noise analysis and its devices
-are silent in transient, so benches/nf_if.sp takes .noise with the quad held in each LO state and
-with all four switches held off, and counts each noise generator once: those ahead of the switches
-by their density at the signal and image frequencies, the loads and followers by their density at
-the IF. It misses its stretch bound of 7 dB at slow (Design failures, front-end noise figure at
-slow).
+It also measures two of the kit's rules on the written core with layout/rules.tcl: LU.b (17.6 um
+at most from N+ to a tie, against 20 um) and the space beside wide metal on Metal1 to TopMetal2
+(no violation). The planted model fault, the quad's tail sinks drawn at an eighth of their size,
+fails iip3_cascade in `signoff run signoff/iwafe.toml`.
 
-The hand budget (budget/friis.tcl, run before the circuits) sets these figures beside the
-simulation on the extracted leaves:
-
-| figure | budget tt | extracted tt | budget slow | extracted slow |
-|---|---|---|---|---|
-| conversion gain (dB) | 18.66 | 18.36 | 16.16 | 15.69 |
-| noise figure to lna_out (dB) | 3.23 | 1.96 | 4.43 | 2.65 |
-| cascade IIP3 at the rf pin (dBm) | -17.9 | model not built | -16.9 | model not built |
-
-The simulated LNA noise is lower than the budget because the input uses a higher-Q match than the
-plan assumed (Design review, changes from the plan).
+The front-end noise figure is an estimate from .noise with the quad held in each LO state
+(datasheet, Noise). It misses its stretch bound of 7 dB at slow (Design failures, front-end noise
+figure at slow).
 
 ## Building and checking
 
