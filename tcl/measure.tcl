@@ -383,3 +383,85 @@ proc measure::report {name value} {
     set value [number $value "figure $name"]
     puts "$name = [format %.6g $value]"
 }
+
+# Sweeps
+
+# First x, in list order, where y reaches level, interpolated on the straight line between points
+proc measure::crossing {x y level} {
+    set x [numbers $x "x values"]
+    set y [numbers $y "y values"]
+    set level [number $level level]
+    set count [llength $x]
+    if {$count != [llength $y]} {
+        error "x and y differ in length ($count, [llength $y])"
+    }
+    if {$count < 2} {
+        error "at least 2 points are needed, got $count"
+    }
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set x0 [lindex $x $i]
+        set x1 [lindex $x [expr {$i + 1}]]
+        set d0 [expr {[lindex $y $i] - $level}]
+        set d1 [expr {[lindex $y [expr {$i + 1}]] - $level}]
+        if {$d0 == 0.0} {
+            return $x0
+        }
+        if {$d1 == 0.0 || ($d0 < 0.0) != ($d1 < 0.0)} {
+            return [expr {$x0 + ($x1 - $x0) * $d0 / ($d0 - $d1)}]
+        }
+    }
+    error "y never reaches $level between x = [lindex $x 0] and [lindex $x end]"
+}
+
+# Input level where the gain has fallen by drop dB from its value at the first (lowest) level
+proc measure::compression_point {levels gains {drop 1.0}} {
+    set levels [numbers $levels "input levels"]
+    set gains [numbers $gains gains]
+    set drop [positive $drop drop]
+    set count [llength $levels]
+    if {$count < 2} {
+        error "at least 2 levels are needed, got $count"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $levels $i] <= [lindex $levels [expr {$i - 1}]]} {
+            error "input levels do not increase at index $i"
+        }
+    }
+    set target [expr {[lindex $gains 0] - $drop}]
+    if {[catch {crossing $levels $gains $target} point]} {
+        error "gain falls by less than $drop dB up to [lindex $levels end] dBm"
+    }
+    return $point
+}
+
+# Slope at each point, from its two neighbours (one-sided at the ends)
+proc measure::local_slopes {x y} {
+    set x [numbers $x "x values"]
+    set y [numbers $y "y values"]
+    set count [llength $x]
+    if {$count != [llength $y]} {
+        error "x and y differ in length ($count, [llength $y])"
+    }
+    if {$count < 2} {
+        error "at least 2 points are needed, got $count"
+    }
+    set last [expr {$count - 1}]
+    set slopes {}
+    for {set i 0} {$i < $count} {incr i} {
+        set a [expr {max($i - 1, 0)}]
+        set b [expr {min($i + 1, $last)}]
+        set run [expr {[lindex $x $b] - [lindex $x $a]}]
+        if {$run == 0.0} {
+            error "two points share x = [lindex $x $a]"
+        }
+        lappend slopes [expr {([lindex $y $b] - [lindex $y $a]) / $run}]
+    }
+    return $slopes
+}
+
+proc measure::slope_within {slope target tolerance} {
+    set slope [number $slope slope]
+    set target [number $target "target slope"]
+    set tolerance [positive $tolerance tolerance]
+    return [expr {abs($slope - $target) <= $tolerance}]
+}
