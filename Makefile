@@ -67,3 +67,29 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# Long sweeps on the front end with its extracted leaves, run by hand at tt and slow.
+# Each writes its table to doc/data, failed points included, so a failed signoff sim does not stop the target.
+SWEEP_CORNERS := tt,slow
+
+.PHONY: lo-sweep compression two-tone band plots
+
+lo-sweep: netlists layouts
+	-signoff sim runs/sweeps.toml lo_sweep --corner $(SWEEP_CORNERS) --samples 0
+	tclsh benches/sweep_collect.tcl lo_sweep $(SWEEP_CORNERS)
+
+compression: netlists layouts
+	-signoff sim runs/sweeps.toml compression --corner $(SWEEP_CORNERS) --samples 0
+	tclsh benches/sweep_collect.tcl compression $(SWEEP_CORNERS)
+
+two-tone: netlists layouts
+	-signoff sim runs/sweeps.toml two_tone --corner $(SWEEP_CORNERS) --samples 0
+	tclsh benches/sweep_collect.tcl two_tone $(SWEEP_CORNERS)
+
+band: netlists layouts
+	-signoff sim runs/sweeps.toml band --corner $(SWEEP_CORNERS) --samples 0
+	tclsh benches/sweep_collect.tcl band $(SWEEP_CORNERS)
+
+plots:
+	command -v gnuplot >/dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
+	tclsh tcl/plots.tcl
