@@ -89,9 +89,11 @@ compression: netlists layouts
 	-signoff sim runs/sweeps.toml compression --corner $(SWEEP_CORNERS) --samples 0
 	tclsh benches/sweep_collect.tcl compression $(SWEEP_CORNERS)
 
-two-tone: netlists layouts
+two-tone: netlists layouts model
 	-signoff sim runs/sweeps.toml two_tone --corner $(SWEEP_CORNERS) --samples 0
 	tclsh benches/sweep_collect.tcl two_tone $(SWEEP_CORNERS)
+	-signoff sim signoff/iwafe.toml model --corner $(SWEEP_CORNERS) --samples 0
+	tclsh benches/sweep_collect.tcl model $(SWEEP_CORNERS)
 
 band: netlists layouts
 	-signoff sim runs/sweeps.toml band --corner $(SWEEP_CORNERS) --samples 0

@@ -1,5 +1,5 @@
 * LO drive shared by the front-end and model benches
-* 0 dBm from 100 ohm differential, 50 ps edges
+* +0.25 dBm available at the fundamental from 100 ohm differential, 50 ps edges
 
 .param flo=2.37e9
 .param tlo={1/flo} edge=50p alo=0.37

@@ -13,8 +13,12 @@ Runs named in the table:
 - ``signoff run signoff/iwafe.toml`` (CI), all four corners
 - ``make review-runs``, the tail share at slow and the interstage step-up at every corner
 - ``make crossings``, the shortest benches at the three crossings of the specification's ranges
-- ``signoff run signoff/iwafe_core.toml`` (CI), DRC, LVS and extraction of the drawn core, and its
-  conversion gain at tt and slow
+- ``signoff run signoff/iwafe_core.toml`` (CI), DRC, LVS and extraction of the drawn core, its
+  conversion gain at tt and slow, and LU.b and the wide-metal spaces measured on its GDS
+- ``signoff sim signoff/iwafe.toml model``, the model bench by itself, and the same on a patched
+  copy for the model fault
+- ``make lo-sweep``, ``make compression``, ``make two-tone`` and ``make band``, the long sweeps at
+  tt and slow, whose results are in the datasheet
 
 Findings of the first review
 ----------------------------

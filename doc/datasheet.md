@@ -76,7 +76,7 @@ that corner. Minimum and maximum are over the four corners.
 | front-end noise figure, DSB (dB), reported | to the IF | | 3.72 | 5.36 | 3.04 | 2.50 | 2.50 | 5.36 | extracted, .noise estimate |
 | IF offset (mV), reported | 12 mismatch samples, mean and 3 sigma | | -7.3 to 7.4 | | | | | | extracted |
 | 1 dB compression point (dBm) | available RF power, `make compression` | | -20.0 | -17.9 | | | | | extracted |
-| transistor two-tone IIP3 (dBm) | `make two-tone` | | TWO_TONE_TT | TWO_TONE_SLOW | | | | | extracted |
+| transistor two-tone IIP3 (dBm) | 2.40 and 2.41 GHz, `make two-tone` | | -11.7 | -8.9 | | | | | extracted |
 
 The front-end noise figure misses its stretch bound at slow; Design failures (front-end noise
 figure at slow) has the analysis. The drawn core as a whole converts with 18.16 dB at tt and
@@ -140,7 +140,40 @@ Three make targets run sweeps that are too long for CI, on the front end with it
 leaves at tt and slow. Each writes a CSV in doc/data/ with the run that made it, and
 `make plots` draws the curves below from those files (tcl/plots.tcl, gnuplot).
 
-SWEEPS
+The runs were made on 2026-12-24 between 06:55 and 07:59 UTC, and the CSV headers give each
+run's time. A miss is a point that failed to run, an IM3 slope outside 3 +/- 0.3, or a point that
+had not settled (the IF tone moved by more than 0.05 dB from one IF period to the next in a single
+tone run, or by more than 0.1 dB when the two-tone window starts 20 ns earlier).
+
+| sweep | figure | tt | slow | misses |
+|---|---|---|---|---|
+| `make compression`, -50 dBm upward | 1 dB compression point, available (dBm) | -20.0 | -17.9 | none |
+| `make two-tone`, -40 to -24 dBm a tone | IIP3, available per tone (dBm) | -11.7 | -8.9 | tt: -28 and -24 dBm, slopes 2.70 and 2.66; slow: -40 dBm not settled (0.21 dB) |
+| `make two-tone` | IIP3 from the model, for comparison (dBm) | -12.17 | -9.77 | |
+| `make lo-sweep`, -10 to +6 dBm | gain at the nominal LO (dB) | 18.37 | 15.69 | none |
+| `make lo-sweep` | peak gain and its LO power | 18.95 dB at -4 dBm | 15.90 dB at -2 dBm | |
+| `make lo-sweep` | LO power range within 1 dB of the peak (dBm) | -8.1 to +1.0 | -8.0 to +2.3 | |
+| `make band` | S11 at 2.40 and 2.48 GHz (dB) | -28.3, -26.4 | -21.0, -16.9 | none |
+| `make band` | LNA noise figure at 2.40 and 2.48 GHz (dB) | 1.88, 1.96 | 2.52, 2.65 | none |
+
+The two-tone intercept is fitted over every level without a miss, -40 to -32 dBm at tt and -36 to
+-24 dBm at slow. The transistors' intercept lies within
+1 dB of the model's at both corners, which supports the model's two drive levels as a measure of
+the cubic terms. The misses are kept in doc/data/two_tone.csv. At tt the slope falls below 2.7
+above -28 dBm, where higher orders set in, and at slow the lowest level had not settled in 60 ns.
+
+The nominal LO drive (0.37 V a side, +0.25 dBm on this scale) sits past the gain peak, 0.6 dB
+below it at tt and 0.2 dB at slow. Above the peak the gain falls, by 3.3 dB at +6 dBm at tt. The
+model's switching function, a tanh of the LO voltage, can only rise with LO amplitude, so the
+model holds near the nominal drive and not across this sweep.
+
+![gain against RF power](compression.png)
+
+![two-tone intermodulation](two_tone.png)
+
+![gain against LO power](lo_sweep.png)
+
+![S11 and LNA noise figure](band.png)
 
 ## Area and layout
 
