@@ -9,8 +9,8 @@ namespace eval model {
     # Two-tone levels per tone, dBm available, all on the slope-3 part
     variable tone_levels {-40 -35 -30}
 
-    # Drive levels of the block runs, dBm available at the RF source
-    variable drive_low -50
+    # Drive level of the second block run, dBm available at the RF source;
+    # the first is the noise bench's conversion transient at -50 dBm
     variable drive_high -30
 
     # IF load of the benches, 2 kohm across 2 pF
@@ -212,6 +212,15 @@ proc model::probed_front_end {} {
     return $text
 }
 
+# One line of a bench replaced, which must be there exactly once
+proc model::substitute {text old new} {
+    set count [llength [lsearch -all -exact [split $text \n] $old]]
+    if {$count != 1} {
+        error "\"$old\" is in the bench $count times, not once"
+    }
+    return [string map [list "\n$old\n" "\n$new\n"] "\n$text\n"]
+}
+
 # ngspice start-up file: the kit's compiled devices and the model
 proc model::spiceinit {folder} {
     variable root
@@ -291,7 +300,6 @@ proc model::if_amplitude {table frequency t0 t1} {
 # Block runs on the transistors
 proc model::transistor_runs {folder} {
     variable root
-    variable drive_low
     variable drive_high
 
     set channel [open [file join $folder probed.spice] w]
@@ -300,7 +308,7 @@ proc model::transistor_runs {folder} {
 
     deck $folder blocks "iwafe model parameters from block runs on the transistors" [subst -nocommands {
 .include probed.spice
-.param prf=$drive_low rf_on=1
+.param prf=$drive_high rf_on=1
 .include benches/drive.spice
 .include benches/saturation.spice
 
@@ -358,14 +366,9 @@ let zo_im = imag(zo)
 print zo_re zo_im
 alter iinj_o acmag=0
 
-* Two drive levels, 15 ns settling and one IF period each
+* The high drive level, 15 ns settling and one IF period
 option gear reltol=1e-4
-shell rm -f drive_low.dat drive_high.dat
-tran 4.17p 48.4n 14.5n 8.33p
-wrdata drive_low.dat v(rf) i(v.xfe.xcore.vmix) v(ifp) v(ifn)
-destroy all
-alterparam prf=$drive_high
-reset
+shell rm -f drive_high.dat
 tran 4.17p 48.4n 14.5n 8.33p
 wrdata drive_high.dat v(rf) i(v.xfe.xcore.vmix) v(ifp) v(ifn)
 .endc
@@ -373,10 +376,16 @@ wrdata drive_high.dat v(rf) i(v.xfe.xcore.vmix) v(ifp) v(ifn)
 }]
     set log [simulate $folder blocks]
 
-    # Noise to the IF from the front end's own estimate (benches/nf_if.sp)
+    # Noise to the IF from the front end's own estimate (benches/nf_if.sp), on
+    # the probed front end, whose conversion transient is the low drive level
     set channel [open [file join $root benches nf_if.sp] r]
     set body [read $channel]
     close $channel
+    set body [substitute $body {.include netlist/iwafe.spice} {.include probed.spice}]
+    set body [substitute $body {save v(rf_source) v(ifp) v(ifn)} \
+        {save v(rf_source) v(rf) i(v.xfe.xcore.vmix) v(ifp) v(ifn)}]
+    set body [substitute $body {wrdata nf_if_conv.dat v(rf_source) v(ifp) v(ifn)} \
+        {wrdata nf_if_conv.dat v(rf_source) v(rf) i(v.xfe.xcore.vmix) v(ifp) v(ifn)}]
     deck $folder nf_if "iwafe front-end noise for the model" $body
     simulate $folder nf_if
     return $log
@@ -402,7 +411,7 @@ proc model::parameters {folder log} {
 
     # LNA and mixer from the two drive levels
     set levels {}
-    foreach name {drive_low drive_high} {
+    foreach name {nf_if_conv drive_high} {
         set table [measure::read_table [file join $folder $name.dat]]
         set v_rf [amplitude $table v(rf) 2.40e9 $t0 $t1]
         set i_mix [amplitude $table i(v.xfe.xcore.vmix) 2.40e9 $t0 $t1]

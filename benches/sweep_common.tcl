@@ -185,3 +185,16 @@ proc sweep::status {misses} {
     }
     return [join $misses "; "]
 }
+
+# A run's points and summary in its folder, and the summary's figures printed;
+# the last columns of the summary (status, and more where given) are no figures
+proc sweep::write_results {columns rows summary_columns summary {last_figure end-1}} {
+    write_table points.csv $columns $rows
+    write_table summary.csv $summary_columns [list $summary]
+    foreach name [lrange $summary_columns 0 $last_figure] value [lrange $summary 0 $last_figure] {
+        if {$value ne ""} {
+            measure::report $name $value
+        }
+    }
+    puts "summary: [lindex $summary end]"
+}

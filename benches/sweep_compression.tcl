@@ -125,16 +125,7 @@ proc compression::run {} {
             [sweep::status $misses]]
     }
     set rows [lsort -real -index 0 $rows]
-    sweep::write_table points.csv $columns $rows
-
-    set summary [summarise $rows]
-    sweep::write_table summary.csv $summary_columns [list $summary]
-    foreach name [lrange $summary_columns 0 end-1] value [lrange $summary 0 end-1] {
-        if {$value ne ""} {
-            measure::report $name $value
-        }
-    }
-    puts "summary: [lindex $summary end]"
+    sweep::write_results $columns $rows $summary_columns [summarise $rows]
     return $failed
 }
 

@@ -150,16 +150,7 @@ proc two_tone::run {} {
             [dict get $late im3_20] [dict get $late im3_50] $settle $misses]
     }
     set rows [rows $points]
-    sweep::write_table points.csv $columns $rows
-
-    set summary [summarise $rows]
-    sweep::write_table summary.csv $summary_columns [list $summary]
-    foreach name [lrange $summary_columns 0 end-2] value [lrange $summary 0 end-2] {
-        if {$value ne ""} {
-            measure::report $name $value
-        }
-    }
-    puts "summary: [lindex $summary end]"
+    sweep::write_results $columns $rows $summary_columns [summarise $rows] end-2
     return $failed
 }
 

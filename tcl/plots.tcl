@@ -45,7 +45,8 @@ proc plots::colour {corner} {
     return #555555
 }
 
-# Points of one corner with every field given and status ok, as a gnuplot data block
+# Points of one corner with every field given, as a gnuplot data block: those
+# of one status, or with status misses, those that carry numbers but are misses
 proc plots::block {name rows corner fields {status ok}} {
     set text "\$$name << EOD\n"
     set count 0
@@ -53,26 +54,8 @@ proc plots::block {name rows corner fields {status ok}} {
         if {[dict get $row corner] ne $corner} {
             continue
         }
-        if {$status ne "" && [dict get $row status] ne $status} {
-            continue
-        }
-        set values [lmap field $fields {dict get $row $field}]
-        if {"" in $values} {
-            continue
-        }
-        append text "[join $values { }]\n"
-        incr count
-    }
-    append text "EOD\n"
-    return [list $text $count]
-}
-
-# Points that carry numbers but are misses (not settled, slope outside)
-proc plots::misses {name rows corner fields} {
-    set text "\$$name << EOD\n"
-    set count 0
-    foreach row $rows {
-        if {[dict get $row corner] ne $corner || [dict get $row status] eq "ok"} {
+        set row_status [dict get $row status]
+        if {$status eq "misses" ? $row_status eq "ok" : ($status ne "" && $row_status ne $status)} {
             continue
         }
         set values [lmap field $fields {dict get $row $field}]
@@ -110,7 +93,7 @@ proc plots::series {rows fields style} {
         if {$count > 0} {
             lappend plots "\$${tag}_ok using 1:2 with $style lc rgb '[colour $corner]' title '$corner'"
         }
-        lassign [misses ${tag}_miss $rows $corner $fields] text count
+        lassign [block ${tag}_miss $rows $corner $fields misses] text count
         append blocks $text
         if {$count > 0} {
             lappend plots "\$${tag}_miss using 1:2 with points pt 6 ps 1.5 lc rgb '[colour $corner]' title '$corner, miss'"
@@ -178,7 +161,7 @@ proc plots::two_tone {} {
             lappend plots "\$${tag}_ok using 1:2 with points pt 7 lc rgb '$colour' title '$corner fundamental, $tone MHz'"
             lappend plots "\$${tag}_ok using 1:3 with points pt 5 lc rgb '$colour' title '$corner IM3, $side MHz'"
         }
-        lassign [misses ${tag}_miss $rows $corner $fields] text count
+        lassign [block ${tag}_miss $rows $corner $fields misses] text count
         append blocks $text
         if {$count > 0} {
             lappend plots "\$${tag}_miss using 1:2 with points pt 6 lc rgb '$colour' title '$corner, misses'"

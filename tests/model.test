@@ -131,6 +131,28 @@ test probe-1.2 {a core without its mixer line fails} -setup {
     file delete -force [file join [tcltest::temporaryDirectory] fake_root]
 } -returnCodes error -result {netlist/iwafe_core.spice has 0 xmix lines, not one}
 
+test substitute-1.1 {one line of a bench is replaced whole} -body {
+    model::substitute "* deck\n.include netlist/iwafe.spice\nr1 a b 1k" {.include netlist/iwafe.spice} {.include probed.spice}
+} -result "\n* deck\n.include probed.spice\nr1 a b 1k\n"
+
+test substitute-1.2 {a line that is not in the bench fails} -body {
+    model::substitute "* deck\nr1 a b 1k" {.include netlist/iwafe.spice} {.include probed.spice}
+} -returnCodes error -result {".include netlist/iwafe.spice" is in the bench 0 times, not once}
+
+test substitute-1.3 {a line twice in the bench fails} -body {
+    model::substitute "save v(a)\nsave v(a)" {save v(a)} {save v(b)}
+} -returnCodes error -result {"save v(a)" is in the bench 2 times, not once}
+
+test substitute-1.4 {the noise bench still has the three lines the model bench replaces} -body {
+    set channel [open [file join $root benches nf_if.sp] r]
+    set body [read $channel]
+    close $channel
+    set body [model::substitute $body {.include netlist/iwafe.spice} {.include probed.spice}]
+    set body [model::substitute $body {save v(rf_source) v(ifp) v(ifn)} {save v(rf)}]
+    set body [model::substitute $body {wrdata nf_if_conv.dat v(rf_source) v(ifp) v(ifn)} {wrdata x}]
+    regexp -line {^\.include probed\.spice$} $body
+} -result 1
+
 test printed-1.1 {a printed scalar is read back} -body {
     model::printed "x = 1\nquad_width = 1.5960950794e-01\n" quad_width
 } -result {0.15960950794}

@@ -375,4 +375,30 @@ test band-2.1 {a table on another frequency grid fails} -setup {
     file delete $path
 } -returnCodes error -match glob -result {*2 frequencies, not 31*}
 
+test results-1.1 {a run's points and summary are written and its figures printed} -setup {
+    set saved [pwd]
+    set folder [file join [tcltest::temporaryDirectory] sweep_results]
+    file mkdir $folder
+    cd $folder
+} -body {
+    sweep::write_results {prf_dbm gain_db status} {{-50 18.37 ok} {-40 18.36 ok}} \
+        {p1db_dbm gain_db status} {-19.97 {} ok}
+    list [lindex [sweep::read_table points.csv] 1] [lindex [sweep::read_table summary.csv] 1]
+} -cleanup {
+    cd $saved
+    file delete -force $folder
+} -result {{{-50 18.37 ok} {-40 18.36 ok}} {{-19.97 {} ok}}} -output "p1db_dbm = -19.97\nsummary: ok\n"
+
+test results-1.2 {the last figure can be set further from the end} -setup {
+    set saved [pwd]
+    set folder [file join [tcltest::temporaryDirectory] sweep_results]
+    file mkdir $folder
+    cd $folder
+} -body {
+    sweep::write_results {level status} {{-40 ok}} {iip3_dbm levels status} {-11.71 3 ok} end-2
+} -cleanup {
+    cd $saved
+    file delete -force $folder
+} -output "iip3_dbm = -11.71\nsummary: ok\n"
+
 cleanupTests
