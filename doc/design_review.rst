@@ -503,7 +503,9 @@ benches/model.tcl finds every parameter at the corner from short runs on the ext
 - The series R, L and C are fitted to the input impedance from an .ac over 2.40 to 2.48 GHz.
 - The LNA's transconductance and cubic term come from the RF pin voltage and the current into the
   mixer at -50 and -30 dBm. The current is read from an ammeter that the bench puts between
-  lna_out and the mixer, in a copy of netlist/iwafe_core.spice made at run time.
+  lna_out and the mixer, in a copy of netlist/iwafe_core.spice made at run time. The -50 dBm run
+  is the conversion transient of benches/nf_if.sp, run on that copy, so the noise and the low
+  drive level cost one transient.
 - The mixer's cubic term comes from the IF voltage over that current at the same two levels.
 - The load R and C and the followers' gain and output resistance come from .ac runs at 30 MHz
   with one ampere across the quad outputs and then across the IF outputs.
