@@ -456,6 +456,7 @@ proc model::parameters {folder log} {
     dict set p lo_divider $divider
     dict set p k_sw $k_sw
     dict set p g_mix [expr {$z_conv / ($k_sw * [cabs $z_x] * [cabs $h_loaded])}]
+    dict set p mixer_ohms $z_conv
 
     # White input noise from the single-sideband noise figure to the IF
     set noise [nf_if::estimate $folder]
@@ -573,6 +574,7 @@ proc model::main {} {
     measure::report lna_im3_slope $lna_slope
     measure::report g_m_ms [expr {[dict get $p g_m] * 1e3}]
     measure::report g_mix [dict get $p g_mix]
+    measure::report mixer_ohms [dict get $p mixer_ohms]
     measure::report v_sw_mv [expr {[dict get $p v_sw] * 1e3}]
     measure::report nf_ssb_db [dict get $p nf_ssb_db]
     foreach {name figure} {k3_lna a3_lna_mv k3_mix i3_mix_ma} {

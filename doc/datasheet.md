@@ -85,8 +85,8 @@ figure at slow) has the analysis. The drawn core as a whole converts with 18.16 
 ## Budget against simulation
 
 budget/friis.tcl was run before any circuit existed. This table sets its terms beside the
-simulation, stage by stage. The LNA's transconductance and intercept and the mixer's intercept
-current are the model's parameters, taken from block runs on the extracted leaves
+simulation, stage by stage. The LNA's transconductance and intercept and the mixer's
+transimpedance and intercept current are the model's parameters, taken from block runs on the extracted leaves
 (`signoff sim signoff/iwafe.toml model`), and the rest are CI figures on the extracted leaves.
 
 | stage and figure | budget tt | simulated tt | budget slow | simulated slow |
@@ -94,12 +94,15 @@ current are the model's parameters, taken from block runs on the extracted leave
 | LNA: transconductance, RF pin to mixer (mS) | 52.0 | 65.1 | 39.0 | 54.7 |
 | LNA: noise figure to lna_out (dB) | 3.23 | 1.96 | 4.43 | 2.65 |
 | LNA: intercept at the RF pin (mV) | 56 | 209 | 56 | 272 |
+| mixer and followers: IF volts per ampere into the mixer (ohm) | 165 | 127 | 165 | 111 |
 | mixer: intercept current (mA) | 3.00 | 5.10 | 3.00 | 5.37 |
 | cascade: conversion gain (dB) | 18.66 | 18.36 | 16.16 | 15.69 |
 | cascade: IIP3 (dBm) | -17.9 | -12.2 (model) | -16.9 | -9.8 (model) |
 
-The LNA is more linear than planned, and its cubic term is small and expanding, so the mixer sets
-the cascade intercept. The LNA's noise is lower than the budget because the input match has a
+The budget's mixer term is T_X (2/pi) k_sw R_L A_sf, which the plan put at 165 ohm. The simulated
+mixer passes about 0.4 of the RF current to the quad's outputs as conversion, less than the plan's
+share, and the LNA's higher transconductance makes up for it. The LNA is more linear than planned,
+and its cubic term is small and expanding, so the mixer sets the cascade intercept. The LNA's noise is lower than the budget because the input match has a
 higher Q than the plan assumed. The budget's noise figure stops at lna_out, so the front end's
 noise to the IF has no budget line; it is in the next section.
 
