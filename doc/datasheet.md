@@ -99,9 +99,9 @@ transimpedance and intercept current are the model's parameters, taken from bloc
 | cascade: conversion gain (dB) | 18.66 | 18.36 | 16.16 | 15.69 |
 | cascade: IIP3 (dBm) | -17.9 | -12.2 (model) | -16.9 | -9.8 (model) |
 
-The budget's mixer term is T_X (2/pi) k_sw R_L A_sf, which the plan put at 165 ohm. The simulated
-mixer passes about 0.4 of the RF current to the quad's outputs as conversion, less than the plan's
-share, and the LNA's higher transconductance makes up for it. The LNA is more linear than planned,
+The budget's mixer term is T_X (2/pi) k_sw R_L A_sf, which the plan put at 165 ohm. In the model
+the quad steers about 0.4 of the RF current that enters the mixer, where the plan's T_X was 0.9,
+and the LNA's higher transconductance makes up for it. The LNA is more linear than planned,
 and its cubic term is small and expanding, so the mixer sets the cascade intercept. The LNA's noise is lower than the budget because the input match has a
 higher Q than the plan assumed. The budget's noise figure stops at lna_out, so the front end's
 noise to the IF has no budget line; it is in the next section.
