@@ -47,18 +47,18 @@ build/iwafe.osdi: model/iwafe.va
 	openvaf $< -o $@
 
 # Main job: the front end at typical, then its table of results
-conv: netlists layouts
+conv: netlists layouts model
 	signoff sim signoff/iwafe.toml conv --corner tt
 	@cat build/signoff/iwafe.sim.conv/spec/table.md
 
 # Review runs outside CI: the tail share at slow and the interstage step-up at every corner
 # The tail share reads the current in Ct's series resistor, a device that extraction renames, so it runs on the schematic
-review-runs: netlists layouts
+review-runs: netlists layouts model
 	signoff sim signoff/iwafe.toml tail --corner slow --schematic
 	signoff sim signoff/iwafe.toml lna --corner tt,slow,cold,fast
 
 # Each block's shortest benches at the crossings of the specification's ranges, outside CI
-crossings: netlists layouts
+crossings: netlists layouts model
 	signoff sim runs/crossings.toml stab s11 nf conv margins --samples 0 --corner ss_hot_low_wcs,ff_hot_low_bcs,ff_cold_high_bcs
 
 test:
@@ -81,11 +81,11 @@ SWEEP_CORNERS := tt,slow
 
 .PHONY: lo-sweep compression two-tone band plots
 
-lo-sweep: netlists layouts
+lo-sweep: netlists layouts model
 	-signoff sim runs/sweeps.toml lo_sweep --corner $(SWEEP_CORNERS) --samples 0
 	tclsh benches/sweep_collect.tcl lo_sweep $(SWEEP_CORNERS)
 
-compression: netlists layouts
+compression: netlists layouts model
 	-signoff sim runs/sweeps.toml compression --corner $(SWEEP_CORNERS) --samples 0
 	tclsh benches/sweep_collect.tcl compression $(SWEEP_CORNERS)
 
@@ -95,7 +95,7 @@ two-tone: netlists layouts model
 	-signoff sim signoff/iwafe.toml model --corner $(SWEEP_CORNERS) --samples 0
 	tclsh benches/sweep_collect.tcl model $(SWEEP_CORNERS)
 
-band: netlists layouts
+band: netlists layouts model
 	-signoff sim runs/sweeps.toml band --corner $(SWEEP_CORNERS) --samples 0
 	tclsh benches/sweep_collect.tcl band $(SWEEP_CORNERS)
 

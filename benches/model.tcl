@@ -1,5 +1,6 @@
 # Verilog-A model bench: block runs on the transistors set the model's parameters at this corner, then the model runs
 source [file join [file dirname [file normalize [info script]]] nf_if.tcl]
+source [file join [file dirname [file normalize [info script]]] sweep_common.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -221,62 +222,25 @@ proc model::substitute {text old new} {
     return [string map [list "\n$old\n" "\n$new\n"] "\n$text\n"]
 }
 
-# ngspice start-up file: the kit's compiled devices and the model
-proc model::spiceinit {folder} {
-    variable root
-    set osdi [lsort [glob -nocomplain [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi *.osdi]]]
-    if {[llength $osdi] == 0} {
-        error "no compiled devices under PDK_ROOT"
-    }
-    set model [file join $root build iwafe.osdi]
-    if {![file isfile $model]} {
-        error "no compiled model at $model (make model)"
-    }
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
-    foreach path [concat $osdi [list $model]] {
-        puts $channel "osdi $path"
-    }
-    puts $channel "setcs sourcepath = ( \$sourcepath '$root' )"
-    close $channel
-}
-
-# One deck: title, the corner's header and cells, then the body
-proc model::deck {folder name title body {files {SIGNOFF_HEADER SIGNOFF_NETLIST}}} {
+# One deck: title, the includes (the corner's header and cells), then the body
+proc model::deck {title body {includes {}}} {
     set text "* $title\n"
-    foreach variable $files {
-        set channel [open $::env($variable) r]
-        append text [read $channel] \n
-        close $channel
+    foreach path $includes {
+        append text ".include $path\n"
     }
-    append text $body
-    set channel [open [file join $folder $name.sp] w]
-    puts -nonewline $channel $text
-    close $channel
+    return "$text$body"
 }
 
-# Runs a deck in its folder; any error in the log is a failed run
-proc model::simulate {folder name} {
-    set log [file join $folder $name.log]
-    file delete -force $log
-    set status [catch {
-        exec sh -c "cd '$folder' && exec ngspice -b -o '$name.log' '$name.sp'" </dev/null >/dev/null 2>@1
-    } message]
-    if {![file isfile $log]} {
-        error "$name: ngspice wrote no log ($message)"
+# Runs a deck in the current folder, where it must write its outputs; returns the log
+proc model::simulate {name text {outputs {}}} {
+    set failure [sweep::simulate $name $text $outputs]
+    if {$failure ne ""} {
+        error "$name: $failure"
     }
-    set channel [open $log r]
-    set text [read $channel]
+    set channel [open $name.log r]
+    set log [read $channel]
     close $channel
-    foreach pattern {{[Ee]rror} {aborted} {[Tt]imestep too small} {singular matrix} {no such vector} {is not available}} {
-        if {[regexp -line "^.*$pattern.*$" $text line]} {
-            error "$name: $line"
-        }
-    }
-    if {$status} {
-        error "$name: ngspice failed: $message"
-    }
-    return $text
+    return $log
 }
 
 # Scalars printed as "name = value" in a log
@@ -298,7 +262,7 @@ proc model::if_amplitude {table frequency t0 t1} {
 }
 
 # Block runs on the transistors
-proc model::transistor_runs {folder} {
+proc model::transistor_runs {folder includes} {
     variable root
     variable drive_high
 
@@ -306,7 +270,7 @@ proc model::transistor_runs {folder} {
     puts -nonewline $channel [probed_front_end]
     close $channel
 
-    deck $folder blocks "iwafe model parameters from block runs on the transistors" [subst -nocommands {
+    set text [deck "iwafe model parameters from block runs on the transistors" [subst -nocommands {
 .include probed.spice
 .param prf=$drive_high rf_on=1
 .include benches/drive.spice
@@ -373,8 +337,8 @@ tran 4.17p 48.4n 14.5n 8.33p
 wrdata drive_high.dat v(rf) i(v.xfe.xcore.vmix) v(ifp) v(ifn)
 .endc
 .end
-}]
-    set log [simulate $folder blocks]
+}] $includes]
+    set log [simulate blocks $text {zin.dat drive_high.dat}]
 
     # Noise to the IF from the front end's own estimate (benches/nf_if.sp), on
     # the probed front end, whose conversion transient is the low drive level
@@ -386,8 +350,7 @@ wrdata drive_high.dat v(rf) i(v.xfe.xcore.vmix) v(ifp) v(ifn)
         {save v(rf_source) v(rf) i(v.xfe.xcore.vmix) v(ifp) v(ifn)}]
     set body [substitute $body {wrdata nf_if_conv.dat v(rf_source) v(ifp) v(ifn)} \
         {wrdata nf_if_conv.dat v(rf_source) v(rf) i(v.xfe.xcore.vmix) v(ifp) v(ifn)}]
-    deck $folder nf_if "iwafe front-end noise for the model" $body
-    simulate $folder nf_if
+    simulate nf_if [deck "iwafe front-end noise for the model" $body $includes] nf_if_conv.dat
     return $log
 }
 
@@ -492,7 +455,7 @@ destroy all
         }
     }
 
-    deck $folder model "iwafe Verilog-A model runs" [subst -nocommands {
+    set text [deck "iwafe Verilog-A model runs" [subst -nocommands {
 .param prf=-50 two=0 k3mix=$k3mix
 .param ars={sqrt(8*50*1e-3*pow(10, prf/10))}
 
@@ -521,8 +484,8 @@ destroy all
 $runs
 .endc
 .end
-}] {}
-    simulate $folder model
+}]]
+    simulate model $text model_conv.dat
 }
 
 # Intercept from the lower and upper IM3 products, the worse of the two
@@ -548,9 +511,9 @@ proc model::two_tone {folder mix} {
 }
 
 proc model::main {} {
-    set folder $::env(SIGNOFF_DIR)
-    spiceinit $folder
-    set log [transistor_runs $folder]
+    set includes [sweep::start]
+    set folder [pwd]
+    set log [transistor_runs $folder $includes]
     set p [parameters $folder $log]
 
     set channel [open [file join $folder parameters.txt] w]

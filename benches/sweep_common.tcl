@@ -53,8 +53,8 @@ proc sweep::point_deck {template title parameters {includes {}}} {
 }
 
 # Runs one deck in the current folder. Returns the empty string, or why the
-# run failed: ngspice's exit, an error or abort in its log, or an output that
-# was not written.
+# run failed: ngspice's exit, an error, abort or missing vector in its log, or
+# an output that was not written.
 proc sweep::simulate {name text outputs} {
     foreach path [list $name.log {*}$outputs] {
         file delete $path
@@ -70,7 +70,7 @@ proc sweep::simulate {name text outputs} {
     set log [read $channel]
     close $channel
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error|aborted|timestep too small} $line]} {
+        if {[regexp -nocase {error|aborted|timestep too small|singular matrix|no such vector|is not available} $line]} {
             return "ngspice: [string trim $line]"
         }
     }

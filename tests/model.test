@@ -164,25 +164,37 @@ test printed-1.2 {a scalar that was not printed fails} -body {
 test simulate-1.1 {a deck that asks for a missing vector fails} -setup {
     set folder [file join [tcltest::temporaryDirectory] model_sim]
     file mkdir $folder
-    set channel [open [file join $folder bad.sp] w]
-    puts $channel "* bad\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(b)\n.endc\n.end"
-    close $channel
+    set here [pwd]
+    cd $folder
 } -body {
-    model::simulate $folder bad
+    model::simulate bad "* bad\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
 } -cleanup {
+    cd $here
     file delete -force $folder
 } -returnCodes error -match glob -result {bad: *}
 
 test simulate-1.2 {a good deck passes and its log is returned} -setup {
     set folder [file join [tcltest::temporaryDirectory] model_sim]
     file mkdir $folder
-    set channel [open [file join $folder good.sp] w]
-    puts $channel "* good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet half = v(a) / 2\nprint half\n.endc\n.end"
-    close $channel
+    set here [pwd]
+    cd $folder
 } -body {
-    model::printed [model::simulate $folder good] half
+    model::printed [model::simulate good "* good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet half = v(a) / 2\nprint half\n.endc\n.end\n"] half
 } -cleanup {
+    cd $here
     file delete -force $folder
 } -result {0.5}
+
+test simulate-1.3 {an output the deck does not write fails} -setup {
+    set folder [file join [tcltest::temporaryDirectory] model_sim]
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+} -body {
+    model::simulate quiet "* quiet\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n" quiet.dat
+} -cleanup {
+    cd $here
+    file delete -force $folder
+} -returnCodes error -result {quiet: ngspice wrote no quiet.dat}
 
 cleanupTests

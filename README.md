@@ -78,7 +78,7 @@ signoff/pending lists each of them with its reason.
 
 | command | what it does |
 |---|---|
-| `make` | netlists and lays out the cells, runs the conv bench at typical on the extracted leaves, then prints its table of results |
+| `make` | netlists and lays out the cells, compiles the model, runs the conv bench at typical on the extracted leaves, then prints its table of results |
 | `make layouts` | runs each layout script in Magic, leaves and core, into build/layout |
 | `make model` | compiles model/iwafe.va with OpenVAF into build/iwafe.osdi |
 | `make check` | the tcltest cases (tests/all.tcl), then `signoff run` on each configuration in signoff/ |
