@@ -89,8 +89,8 @@ signoff/pending lists each of them with its reason.
 
 `bash .ci/run` installs what is missing, runs `make check` and ends with a line of the form
 `N passed, N failed`. On a clean clone with an empty HOME on an 8-core machine it ended with
-"220 passed, 0 failed" after 983 s of wall time, with SIGNOFF PASS from both configurations. The
-front end on its extracted leaves took about 15 minutes of it, the model bench and its fault
+"221 passed, 0 failed" after 1108 s of wall time, with SIGNOFF PASS from both configurations. The
+front end on its extracted leaves took about 17 minutes of it, the model bench and its fault
 included, and the drawn core under 2 minutes. One conversion transient on the extracted leaves
 takes a little over a CPU-minute. The long sweeps are not part of CI: `make lo-sweep`,
 `make compression` and `make two-tone` each took 45 to 60 CPU-minutes at tt and slow.
