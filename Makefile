@@ -2,7 +2,9 @@
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := iwafe_bias iwafe_lna iwafe_mixer iwafe_ifbuf
-NETLISTS := $(CELLS:%=build/%.spice)
+# The quadrature pair's own leaves, not drawn yet
+IQ_CELLS := iwafe_iqmix iwafe_div
+NETLISTS := $(CELLS:%=build/%.spice) $(IQ_CELLS:%=build/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(CELLS:%=build/layout/%.gds) build/layout/iwafe_core.gds
 

@@ -189,6 +189,12 @@ proc measure::resample {times values step t0 t1} {
 # Tone amplitude at one bin
 
 proc measure::tone {times values freq t0 t1 {samples ""}} {
+    return [lindex [phasor $times $values $freq $t0 $t1 $samples] 0]
+}
+
+# Amplitude and phase of one tone, the phase in degrees against a cosine
+# that peaks at the window's start, in (-180, 180]
+proc measure::phasor {times values freq t0 t1 {samples ""}} {
     variable default_samples
     set freq [positive $freq frequency]
     set t0 [number $t0 t0]
@@ -224,7 +230,42 @@ proc measure::tone {times values freq t0 t1 {samples ""}} {
         set imaginary [expr {$imaginary - $x * sin($phase)}]
         incr n
     }
-    return [expr {2.0 * hypot($real, $imaginary) / $samples}]
+    set amplitude [expr {2.0 * hypot($real, $imaginary) / $samples}]
+    set degrees [wrap_degrees [expr {atan2($imaginary, $real) * 180.0 / acos(-1.0)}]]
+    return [list $amplitude $degrees]
+}
+
+# An angle in degrees folded into (-180, 180]
+proc measure::wrap_degrees {degrees} {
+    set degrees [number $degrees angle]
+    set folded [expr {fmod($degrees, 360.0)}]
+    if {$folded > 180.0} {
+        set folded [expr {$folded - 360.0}]
+    } elseif {$folded <= -180.0} {
+        set folded [expr {$folded + 360.0}]
+    }
+    return $folded
+}
+
+# Quadrature error in degrees: how far the phase of lagging falls short of
+# (or past) 90 degrees behind leading, folded into (-180, 180]
+proc measure::quadrature_error {leading_degrees lagging_degrees} {
+    set leading [number $leading_degrees "leading phase"]
+    set lagging [number $lagging_degrees "lagging phase"]
+    return [wrap_degrees [expr {$leading - $lagging - 90.0}]]
+}
+
+# Image rejection in dB of ideal I/Q combining, from the gain ratio of the
+# two paths and their quadrature error in degrees
+proc measure::image_rejection {gain_ratio error_degrees} {
+    set ratio [positive $gain_ratio "gain ratio"]
+    set theta [expr {[number $error_degrees "quadrature error"] * acos(-1.0) / 180.0}]
+    set wanted [expr {1.0 + 2.0 * $ratio * cos($theta) + $ratio * $ratio}]
+    set image [expr {1.0 - 2.0 * $ratio * cos($theta) + $ratio * $ratio}]
+    if {$image <= 0.0} {
+        error "perfect quadrature has no finite image rejection"
+    }
+    return [expr {10.0 * log10($wanted / $image)}]
 }
 
 # Decibels and power

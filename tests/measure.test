@@ -120,6 +120,76 @@ test tone-2.4 {fewer than 8 samples a period are refused} -body {
     measure::tone $grid [sines $grid 0.0 [list 5e-3 $if_freq]] $rf_freq $t0 $t1 1024
 } -returnCodes error -match glob -result {*fewer than 8*}
 
+# Phase of a tone
+
+proc cosine {times amplitude freq degrees} {
+    set pi [expr {acos(-1.0)}]
+    lmap t $times {expr {$amplitude * cos(2.0 * $pi * $freq * $t + $degrees * $pi / 180.0)}}
+}
+
+test phasor-1.1 {a cosine 30 degrees ahead reads 30 degrees at a window that starts at zero} -body {
+    lassign [measure::phasor $grid [cosine $grid 4e-3 $if_freq 30.0] $if_freq 0.0 $window] amplitude degrees
+    list [expr {abs($amplitude / 4e-3 - 1.0) < 0.01}] [expr {abs($degrees - 30.0) < 0.2}]
+} -result {1 1}
+
+test phasor-1.2 {a sine lags its cosine by 90 degrees} -body {
+    set shifted [lmap t $grid {expr {sin(2.0 * acos(-1.0) * $if_freq * $t)}}]
+    lassign [measure::phasor $grid $shifted $if_freq 0.0 $window] amplitude degrees
+    expr {abs($degrees + 90.0) < 0.2}
+} -result 1
+
+test phasor-1.3 {the phase follows the window's start} -body {
+    lassign [measure::phasor $grid [cosine $grid 4e-3 $if_freq 0.0] $if_freq $t0 $t1] amplitude degrees
+    expr {abs($degrees - [measure::wrap_degrees [expr {360.0 * $if_freq * $t0}]]) < 0.2}
+} -result 1
+
+test phasor-1.4 {a 2.37 GHz LO on a ragged grid, 120 degrees behind} -body {
+    set lo [cosine $ragged 0.5 2.37e9 -120.0]
+    lassign [measure::phasor $ragged $lo 2.37e9 0.0 [expr {100 / 2.37e9}]] amplitude degrees
+    list [expr {abs($amplitude / 0.5 - 1.0) < 0.01}] [expr {abs($degrees + 120.0) < 0.5}]
+} -result {1 1}
+
+test wrap-1.1 {angles fold into (-180, 180]} -body {
+    lmap a {0 180 -180 190 -190 540 -721.5} {measure::wrap_degrees $a}
+} -result {0.0 180.0 180.0 -170.0 170.0 180.0 -1.5}
+
+test wrap-1.2 {a garbled angle is refused} -body {
+    measure::wrap_degrees 12deg
+} -returnCodes error -match glob -result {*angle*}
+
+test quadrature-1.1 {Q 90 degrees behind I is no error} -body {
+    measure::quadrature_error 10.0 -80.0
+} -result 0.0
+
+test quadrature-1.2 {Q 92 degrees behind and 88 behind err in opposite senses} -body {
+    list [measure::quadrature_error 10.0 -82.0] [measure::quadrature_error 10.0 -78.0]
+} -result {2.0 -2.0}
+
+test quadrature-1.3 {Q ahead of I by 90 degrees is 180 degrees out} -body {
+    measure::quadrature_error 10.0 100.0
+} -result 180.0
+
+test quadrature-1.4 {the order of the phases matters} -body {
+    list [measure::quadrature_error -80.0 10.0] [measure::quadrature_error 10.0 -80.0]
+} -result {180.0 0.0}
+
+test image-1.1 {2 degrees and 0.3 dB give about 32 dB} -body {
+    set ratio [expr {pow(10.0, 0.3 / 20.0)}]
+    format %.1f [measure::image_rejection $ratio 2.0]
+} -result 32.2
+
+test image-1.2 {a gain error of a factor 2 rejects under 10 dB} -body {
+    expr {[measure::image_rejection 2.0 0.0] < 10.0}
+} -result 1
+
+test image-1.3 {the ratio and its inverse reject alike} -body {
+    expr {abs([measure::image_rejection 1.1 1.0] - [measure::image_rejection [expr {1 / 1.1}] 1.0]) < 1e-9}
+} -result 1
+
+test image-1.4 {perfect quadrature is refused} -body {
+    measure::image_rejection 1.0 0.0
+} -returnCodes error -match glob -result {*no finite image rejection*}
+
 # Resampling
 
 test resample-1.1 {a ramp lands on its own values, the window end excluded} -body {
