@@ -4,13 +4,17 @@ source [file join [file dirname [info script]] .. tcl measure.tcl]
 # Window after 15 ns of settling: one whole IF period, 79 LO and 80 RF periods
 set conv_window {15e-9 1}
 
+# Phasor of a differential pair of columns at one frequency
+proc differential_phasor {table positive negative freq t0 t1} {
+    set difference [lmap p [dict get $table $positive] n [dict get $table $negative] {expr {$p - $n}}]
+    return [measure::phasor [dict get $table time] $difference $freq $t0 $t1]
+}
+
 proc conversion_gain {path t0 periods {rf_column v(rf)}} {
     set table [measure::read_table $path]
-    set times [dict get $table time]
     set t1 [expr {$t0 + $periods / 30e6}]
-    set differential [lmap p [dict get $table v(ifp)] n [dict get $table v(ifn)] {expr {$p - $n}}]
-    set if_amplitude [measure::tone $times $differential 30e6 $t0 $t1]
-    set rf_amplitude [measure::tone $times [dict get $table $rf_column] 2.40e9 $t0 $t1]
+    set if_amplitude [lindex [differential_phasor $table v(ifp) v(ifn) 30e6 $t0 $t1] 0]
+    set rf_amplitude [measure::tone [dict get $table time] [dict get $table $rf_column] 2.40e9 $t0 $t1]
     return [list $rf_amplitude $if_amplitude [measure::db [expr {$if_amplitude / $rf_amplitude}]]]
 }
 

@@ -260,8 +260,9 @@ proc measure::quadrature_error {leading_degrees lagging_degrees} {
 proc measure::image_rejection {gain_ratio error_degrees} {
     set ratio [positive $gain_ratio "gain ratio"]
     set theta [expr {[number $error_degrees "quadrature error"] * acos(-1.0) / 180.0}]
-    set wanted [expr {1.0 + 2.0 * $ratio * cos($theta) + $ratio * $ratio}]
-    set image [expr {1.0 - 2.0 * $ratio * cos($theta) + $ratio * $ratio}]
+    set spread [expr {4.0 * $ratio * sin($theta / 2.0) ** 2}]
+    set wanted [expr {(1.0 + $ratio) ** 2 - $spread}]
+    set image [expr {(1.0 - $ratio) ** 2 + $spread}]
     if {$image <= 0.0} {
         error "perfect quadrature has no finite image rejection"
     }
