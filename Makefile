@@ -59,9 +59,10 @@ review-runs: netlists layouts model
 	signoff sim signoff/iwafe.toml tail --corner slow --schematic
 	signoff sim signoff/iwafe.toml lna --corner tt,slow,cold,fast
 
-# Each block's shortest benches at the crossings of the specification's ranges, outside CI
+# Each block's shortest benches at the crossings of the specification's ranges, outside CI, the pair's too
 crossings: netlists layouts model
 	signoff sim runs/crossings.toml stab s11 nf conv margins --samples 0 --corner ss_hot_low_wcs,ff_hot_low_bcs,ff_cold_high_bcs
+	signoff sim runs/crossings.toml lo_iq margins_iq s11_iq nf_iq conv_iq --samples 0 --corner ss_hot_low_wcs,ff_hot_low_bcs,ff_cold_high_bcs
 
 test:
 	tclsh tests/all.tcl
