@@ -7,6 +7,8 @@
 option gear reltol=1e-4
 
 * 15 ns for the divider and the LO coupling, then one whole IF period
+* The post script prints lo_settling_db, the change of the quad gates' LO between the first and
+* last 20 LO periods of the window, so a window that opens too early shows at the slowest corner
 tran 4.17p 48.4n 14.5n 8.33p
 meas tran supply_current avg i(vdd) from=15n to=48.3n
 meas tran supply_volts avg v(vdd) from=15n to=48.3n

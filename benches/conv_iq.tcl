@@ -31,6 +31,23 @@ proc conv_iq::measure_window {table t0 periods} {
     return $result
 }
 
+# Change of the LO at the quad gates across the window, in dB: the
+# fundamental over its first 20 LO periods against its last 20, the worse of
+# I and Q. A divider still starting or coupling caps still charging show here.
+proc conv_iq::lo_settling_db {table t0 periods} {
+    variable lo_freq
+    variable gates
+    set t1 [expr {$t0 + $periods / 30e6}]
+    set span [expr {20.0 / $lo_freq}]
+    set changes {}
+    foreach path {i q} {
+        set first [lindex [differential_phasor $table {*}[dict get $gates $path] $lo_freq $t0 [expr {$t0 + $span}]] 0]
+        set last [lindex [differential_phasor $table {*}[dict get $gates $path] $lo_freq [expr {$t1 - $span}] $t1] 0]
+        lappend changes [expr {abs([measure::db [expr {$last / $first}]])}]
+    }
+    return [measure::worst $changes max]
+}
+
 # The pair's figures from the window's measurements
 # With the RF above the LO, the Q LO lagging I by 90 degrees puts the Q IF
 # 90 degrees ahead of the I IF.
@@ -60,4 +77,5 @@ if {[info script] eq $::argv0} {
     dict for {name value} [conv_iq::figures $window] {
         measure::report $name $value
     }
+    measure::report lo_settling_db [conv_iq::lo_settling_db $table {*}$conv_window]
 }

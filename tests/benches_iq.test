@@ -90,6 +90,21 @@ test conv_iq-3.2 {a window that is no whole IF period fails} -body {
     conv_iq::measure_window [pair_table 10e-3 10e-3 90.0] 15e-9 0.5
 } -returnCodes error -match glob -result {*whole*}
 
+test conv_iq-4.1 {a steady LO has not moved across the window} -body {
+    expr {[conv_iq::lo_settling_db [pair_table 10e-3 10e-3 90.0] 15e-9 1] < 0.01}
+} -result 1
+
+test conv_iq-4.2 {an LO growing by a tenth across the window shows as 0.62 dB, on the Q path as well} -body {
+    set table [pair_table 10e-3 10e-3 90.0]
+    set times [dict get $table time]
+    foreach name {v(xfe.xcore.xmix.xmixq.glp) v(xfe.xcore.xmix.xmixq.gln)} {
+        dict set table $name [lmap t $times v [dict get $table $name] {
+            expr {0.8 + ($v - 0.8) * (1.0 + 0.1 * ($t - 15e-9) / 33.333e-9)}
+        }]
+    }
+    format %.2f [conv_iq::lo_settling_db $table 15e-9 1]
+} -result 0.62
+
 # Compression of both paths, through files as the deck writes them
 
 proc comp_file {if_i if_q} {
