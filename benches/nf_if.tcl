@@ -177,10 +177,14 @@ proc nf_if::state_noise {rf off_rf off_if gain} {
 
 # Both held states, averaged
 # The LO spends half of each period in either state, so the noise factors are
-# averaged rather than the worse one taken.
-proc nf_if::estimate {folder} {
-    set gain [lindex [::conversion_gain [file join $folder nf_if_conv.dat] {*}$::conv_window v(rf_source)] 2]
-    set gain [expr {10.0 ** ($gain / 20.0)}]
+# averaged rather than the worse one taken. The conversion gain from the
+# source EMF to the IF comes from the bench's own transient unless given.
+proc nf_if::estimate {folder {gain ""}} {
+    if {$gain eq ""} {
+        set gain [lindex [::conversion_gain [file join $folder nf_if_conv.dat] {*}$::conv_window v(rf_source)] 2]
+        set gain [expr {10.0 ** ($gain / 20.0)}]
+    }
+    set gain [measure::positive $gain "conversion gain"]
     set off_rf [read_spectrum [file join $folder nf_if_rf_3]]
     set off_if [read_spectrum [file join $folder nf_if_if_3]]
     set result [dict create gain $gain ssb 0.0 dsb 0.0 ratio 0.0]

@@ -9,7 +9,7 @@ module iwafe(rf, lop, lon, ifp, ifn, vss);
     electrical rfi, coil_end, gate;
     electrical x;
 
-    // Input: series R, L and C fitted to the S11 bench over the band
+    // Input: series R, L and C fitted to the input impedance over the band
     parameter real r_in = 50 from (0:inf);
     parameter real l_in = 5e-9 from (0:inf);
     parameter real c_in = 1e-12 from (0:inf);

@@ -163,6 +163,58 @@ test nf_if-2.5 {a negative conversion gain is refused} -body {
     nf_if::state_noise [rf_spectrum 10.0 $tiny] [rf_spectrum 10.0 $tiny] $quiet_if -5.0
 } -returnCodes error -match glob -result {*}
 
+# The whole estimate from a folder of spectra, with the conversion gain given
+# Every held state reads like the off state, so only the IF noise is added:
+# nine times the source's, referred by the gain. SSB is then 2 + 9 / G^2.
+proc noise_folder {} {
+    set folder [file join [tcltest::temporaryDirectory] nf_if_folder]
+    file mkdir $folder
+    foreach state {1 2 3} {
+        set path [spectrum_file]
+        file rename -force $path [file join $folder nf_if_rf_$state]
+    }
+    set density [expr {sqrt(9.0 * $::source_power)}]
+    set channel [open [file join $folder nf_if_if_3] w]
+    puts $channel " frequency frequency inoise_spectrum onoise_r.xfe.xcore.xbuf.r1 onoise_spectrum"
+    foreach frequency {30e6 31e6} {
+        puts $channel "$frequency $frequency 1.0 $density $density"
+    }
+    close $channel
+    return $folder
+}
+
+test nf_if-3.1 {a given conversion gain refers the IF noise} -setup {
+    set folder [noise_folder]
+} -body {
+    format "%.4f" [dict get [nf_if::estimate $folder 3.0] ssb]
+} -cleanup {
+    file delete -force $folder
+} -result {3.0000}
+
+test nf_if-3.2 {half the gain reads four times the IF noise} -setup {
+    set folder [noise_folder]
+} -body {
+    format "%.4f" [dict get [nf_if::estimate $folder 1.5] ssb]
+} -cleanup {
+    file delete -force $folder
+} -result {6.0000}
+
+test nf_if-3.3 {a negative given gain is refused} -setup {
+    set folder [noise_folder]
+} -body {
+    nf_if::estimate $folder -3.0
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {conversion gain must be above zero*}
+
+test nf_if-3.4 {without a given gain the bench's own transient must be there} -setup {
+    set folder [noise_folder]
+} -body {
+    nf_if::estimate $folder
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {no such table:*nf_if_conv.dat}
+
 # Saturation margins
 proc margins_file {text} {
     set channel [file tempfile path iwafe_margins]
