@@ -497,25 +497,29 @@ tanh(V(lop, lon) / v_sw). The product flows into the load across the quad output
 a capacitor, and the followers copy that voltage to ifp and ifn with a gain and an output
 resistance about the IF common mode. The LO ports draw no current.
 
-benches/model.tcl finds every parameter at the corner from short runs on the extracted leaves
-(`signoff help spec`, command benches):
+benches/model.tcl finds every parameter at the corner from block runs on the extracted leaves
+(`signoff help spec`, command benches). None of them is the run that the model is compared with.
 
-- The series R, L and C are fitted to the input impedance from an .ac over 2.40 to 2.48 GHz.
-- The LNA's transconductance and cubic term come from the RF pin voltage and the current into the
-  mixer at -50 and -30 dBm. The current is read from an ammeter that the bench puts between
-  lna_out and the mixer, in a copy of netlist/iwafe_core.spice made at run time. The -50 dBm run
-  is the conversion transient of benches/nf_if.sp, run on that copy, so the noise and the low
-  drive level cost one transient.
-- The mixer's cubic term comes from the IF voltage over that current at the same two levels.
+- The LNA runs use the front end with an ammeter between lna_out and the mixer, in a copy of
+  netlist/iwafe_core.spice made at run time, and the quad held with glp high by sources on the
+  gate nets, as in the nf bench. An .ac over 2.40 to 2.48 GHz fits the series R, L and C of the
+  input. An .ac at 2.40 GHz with one ampere injected at lna_out gives the LNA's output impedance
+  (266 ohm in parallel with 9.4 nH at tt, inductive at every corner). Short transients at -50 and
+  -30 dBm give the transconductance and its cubic term from the pin voltage and the mixer current.
+- The mixer runs use the core without the LNA, with the LO running and the IF loaded by 2 kohm and
+  2 pF. The RF comes from a Norton source with the LNA's output impedance, returned to vdd as Ld
+  is, at the mixer currents of the two LNA runs. They give the transimpedance, the mixer's cubic
+  term and its steered share, given the tanh of the bench's LO waveform.
 - The load R and C and the followers' gain and output resistance come from .ac runs at 30 MHz
   with one ampere across the quad outputs and then across the IF outputs.
 - The switching width is 2 Id/gm of a quad device at the LO crossing, divided by the LO's share
   that reaches the quad gates (an .ac from the LO sources at 2.37 GHz).
-- The steered share is what the measured conversion at -50 dBm needs, given the tanh of the
-  bench's LO waveform and the measured load and followers.
-- The input noise is set from the front end's SSB noise figure to the IF (benches/nf_if.sp),
+- The input noise is set from the front end's SSB noise figure to the IF (the .noise runs of
+  benches/nf_if.sp, with the conversion gain that refers the IF noise taken from the block runs),
   v_n^2 = 4 k T0 Rs (F - 1), never from the LNA's noise figure, which leaves out the mixer, the
   followers and the image.
+- The transistor gain that the model is judged against comes from benches/conv.sp at -50 dBm,
+  the whole front end, and from nothing else.
 
 The model then runs the conversion at -50 dBm and two tones at 2.40 and 2.41 GHz at -40, -35 and
 -30 dBm a tone, once whole and once with the mixer's cubic term removed for the LNA's own
@@ -603,17 +607,60 @@ five rows are the model's.
 
 The mixer sets the cascade intercept, since the LNA's own cubic term is small and expanding. The
 budget (budget/friis.tcl) had planned 56 mV at the LNA and 3 mA at the mixer, for
--17.9 dBm at tt; the model gives -12.2 dBm. The model agrees with the transistors to within
-0.01 dB at -50 dBm because its steered share is set from that very run. What the agreement tests is
-the rest of the model: the fitted input network, which sets the pin voltage, and the tanh of the
-bench's LO, the load and the followers, which must reproduce the measured conversion.
+-17.9 dBm at tt; the model gives -12.2 dBm.
+
+Until the block runs were split, the bench set the mixer's steered share from the noise bench's
+conversion transient at -50 dBm and then compared the model with that same transient, so the
+agreement read 0.002 to 0.005 dB by construction and could not fail. Now the LNA's terms come from
+the front end with the quad held, the mixer's from the mixer fed through the LNA's output
+impedance, and the comparison from a separate whole front-end transient. The model's equations did
+not change. Both sets of figures are on the extracted leaves, from
+``signoff sim signoff/iwafe.toml model`` at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - tt
+     - slow
+     - cold
+     - fast
+   * - gain error against the transistors, old bench (dB)
+     - 0.002
+     - 0.002
+     - 0.004
+     - 0.005
+   * - gain error, separate block runs (dB)
+     - 0.029
+     - 0.013
+     - 0.006
+     - 0.066
+   * - cascade IIP3, separate block runs (dBm)
+     - -12.3
+     - -9.8
+     - -12.8
+     - -13.6
+   * - LNA IIP3, separate block runs (dBm)
+     - +1.1
+     - +1.5
+     - +5.9
+     - +2.0
+
+The LNA's own cubic term moves its gain by only 0.02 to 0.06% at -30 dBm, which is near what the
+transient resolves, so the LNA's intercept is uncertain by a few dB (it was -3.4 dBm at tt with
+the old bench). It stays far above its stretch bound of -12 dBm, and the cascade is set by the
+mixer. Driven at -30 dBm and above, the mixer's input stage drifts with a time constant near
+15 ns. The LNA runs are read between 5 and 9 ns to save time, so that slow expansion is left out
+and the cascade intercept reads a few tenths of a dB low. A fixed cubic term could not represent
+it anyway.
 
 The planted model fault draws the quad's tail sinks at an eighth of their size, Mqa and Mqb with
 0.63 um fingers and Rsa and Rsb 1.5 um wide, in the schematic and in the layout. The replica is
 left as it was, so each tail carries 75 uA in place of 652 uA at tt (schematic operating point).
 One faulted model run on the extracted leaves at tt (``signoff sim signoff/iwafe.toml model``
 on a patched copy) gave a cascade IIP3 of -25.6 dBm against the bound of at least -22 dBm, with a
-mixer intercept current of 1.63 mA and a conversion gain of 14.3 dB. The fault was declared on
+mixer intercept current of 1.63 mA and a conversion gain of 14.3 dB. With the separate block runs
+the same faulted run gives -25.5 dBm. The fault was declared on
 iip3_cascade after that run, and the faults check of every CI run repeats it at all four corners.
 On the schematic the same fault gave -27.7 dBm at tt and -25.2 dBm at slow.
 A first version of the fault drew only the resistors narrower, which left the tails at a fifth of
