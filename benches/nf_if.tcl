@@ -136,27 +136,46 @@ proc nf_if::powers_at {spectrum frequency} {
 }
 
 # One held LO state against the state with every switch off, powers per
-# hertz referred to the source EMF, by instance
+# hertz referred to the source EMF by the signal gain, by band and instance
 # The off state's RF density is that of the loads and followers, which the
 # LO does not convert, so it is taken off; its IF density is what reaches the
 # IF directly.
-proc nf_if::state_noise {rf off_rf off_if gain} {
-    variable source_ohms
+proc nf_if::bands {rf off_rf off_if gain} {
     set gain [measure::positive $gain "conversion gain"]
     set signal_gain [lindex [dict get $rf gain] [point $rf 2.40e9]]
     set ratio [expr {[lindex [dict get $rf gain] [point $rf 2.34e9]] / $signal_gain}]
 
-    set referred [dict create]
-    foreach {spectrum frequency sign scale} [list \
-            $rf 2.40e9 1.0 $signal_gain $rf 2.34e9 1.0 $signal_gain \
-            $off_rf 2.40e9 -1.0 $signal_gain $off_rf 2.34e9 -1.0 $signal_gain \
-            $off_if 30e6 1.0 $gain] {
+    set result [dict create gain $gain ratio $ratio signal {} image {} direct {}]
+    foreach {band spectrum frequency sign scale} [list \
+            signal $rf 2.40e9 1.0 $signal_gain image $rf 2.34e9 1.0 $signal_gain \
+            signal $off_rf 2.40e9 -1.0 $signal_gain image $off_rf 2.34e9 -1.0 $signal_gain \
+            direct $off_if 30e6 1.0 $gain] {
+        set referred [dict get $result $band]
         dict for {instance power} [powers_at $spectrum $frequency] {
             set value [expr {$sign * $power / $scale ** 2}]
             if {[dict exists $referred $instance]} {
                 set value [expr {$value + [dict get $referred $instance]}]
             }
             dict set referred $instance $value
+        }
+        dict set result $band $referred
+    }
+    return $result
+}
+
+# One held state's noise factors, every band of each instance added
+proc nf_if::state_noise {rf off_rf off_if gain} {
+    variable source_ohms
+    set bands [bands $rf $off_rf $off_if $gain]
+    set ratio [dict get $bands ratio]
+
+    set referred [dict create]
+    foreach band {signal image direct} {
+        dict for {instance power} [dict get $bands $band] {
+            if {[dict exists $referred $instance]} {
+                set power [expr {$power + [dict get $referred $instance]}]
+            }
+            dict set referred $instance $power
         }
     }
 
