@@ -11,8 +11,9 @@ namespace eval conv_iq {
 }
 
 # Gains, phases and LO swings of both paths over one window, as a dict
-# The IF of each path over the RF pin tone, and half the fundamental of each
-# differential quad gate voltage, which is the LO a side
+# The IF of each path over the RF pin tone, and the fundamental of each
+# differential quad gate voltage, glp against gln. That is the figure the LO
+# sweep gives as lo_pin_v, and the one the plan's LO window is set in.
 proc conv_iq::measure_window {table t0 periods} {
     variable lo_freq
     variable paths
@@ -25,7 +26,7 @@ proc conv_iq::measure_window {table t0 periods} {
         dict set result gain_$path [expr {$amplitude / $rf}]
         dict set result phase_$path $phase
         lassign [differential_phasor $table {*}[dict get $gates $path] $lo_freq $t0 $t1] lo lo_phase
-        dict set result lo_$path [expr {$lo / 2.0}]
+        dict set result lo_$path $lo
         dict set result lo_phase_$path $lo_phase
     }
     return $result

@@ -70,11 +70,26 @@ test conv_iq-1.5 {image rejection follows gain and phase error} -body {
     format "%.1f" [dict get $figures image_rejection_db]
 } -result {32.2}
 
-test conv_iq-2.1 {0.3 V a side at the quad gates reads 0.3 V, not the differential 0.6 V} -body {
+test conv_iq-2.1 {0.3 V on each quad gate reads 0.6 V between them, not 0.3 V} -body {
     set figures [iq_figures 10e-3 10e-3 90.0 -90.0 0.3]
-    format "%.3f %.3f %.3f" [dict get $figures lo_swing_i_v] [dict get $figures lo_swing_q_v] \
+    format "%.2f %.2f %.2f" [dict get $figures lo_swing_i_v] [dict get $figures lo_swing_q_v] \
         [dict get $figures lo_swing_v]
-} -result {0.300 0.300 0.300}
+} -result {0.60 0.60 0.60}
+
+test conv_iq-2.3 {the lesser LO swing is the pair's, on either path} -body {
+    set table [pair_table 10e-3 10e-3 90.0 -90.0 0.3]
+    set times [dict get $table time]
+    foreach name {v(xfe.xcore.xmix.xmixq.glp) v(xfe.xcore.xmix.xmixq.gln)} {
+        dict set table $name [lmap v [dict get $table $name] {expr {0.8 + ($v - 0.8) * 0.5}}]
+    }
+    set low_q [dict get [conv_iq::figures [conv_iq::measure_window $table 15e-9 1]] lo_swing_v]
+    set table [pair_table 10e-3 10e-3 90.0 -90.0 0.3]
+    foreach name {v(xfe.xcore.xmix.xmixi.glp) v(xfe.xcore.xmix.xmixi.gln)} {
+        dict set table $name [lmap v [dict get $table $name] {expr {0.8 + ($v - 0.8) * 0.5}}]
+    }
+    set low_i [dict get [conv_iq::figures [conv_iq::measure_window $table 15e-9 1]] lo_swing_v]
+    format "%.2f %.2f" $low_q $low_i
+} -result {0.30 0.30}
 
 test conv_iq-2.2 {a Q gate 92 degrees behind errs by 2 degrees, one ahead by 180} -body {
     list [format "%.1f" [dict get [iq_figures 10e-3 10e-3 90.0 -92.0] gate_phase_error_deg]] \
