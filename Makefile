@@ -82,7 +82,7 @@ clean:
 # Each writes its table to doc/data, failed points included, so a failed signoff sim does not stop the target.
 SWEEP_CORNERS := tt,slow
 
-.PHONY: lo-sweep compression two-tone band plots
+.PHONY: lo-sweep compression two-tone band divider-range plots
 
 lo-sweep: netlists layouts model
 	-signoff sim runs/sweeps.toml lo_sweep --corner $(SWEEP_CORNERS) --samples 0
@@ -101,6 +101,10 @@ two-tone: netlists layouts model
 band: netlists layouts model
 	-signoff sim runs/sweeps.toml band --corner $(SWEEP_CORNERS) --samples 0
 	tclsh benches/sweep_collect.tcl band $(SWEEP_CORNERS)
+
+divider-range: netlists layouts model
+	-signoff sim runs/sweeps.toml divider --corner $(SWEEP_CORNERS) --samples 0
+	tclsh benches/sweep_collect.tcl divider $(SWEEP_CORNERS)
 
 plots:
 	command -v gnuplot >/dev/null || { apt-get update && apt-get install -y gnuplot-nox; }

@@ -3,7 +3,7 @@
 #     tclsh benches/sweep_collect.tcl BENCH CORNERS      (CORNERS as tt,slow)
 #     tclsh benches/sweep_collect.tcl model CORNERS      (the model's IIP3 beside the two-tone's)
 set here [file dirname [info script]]
-foreach script {sweep_lo.tcl sweep_compression.tcl sweep_two_tone.tcl sweep_band.tcl} {
+foreach script {sweep_lo.tcl sweep_compression.tcl sweep_two_tone.tcl sweep_band.tcl sweep_divider.tcl} {
     source [file join $here $script]
 }
 
@@ -16,8 +16,12 @@ namespace eval collect {
         compression {compression compression compression.csv compression_summary.csv}
         two_tone {two_tone two-tone two_tone.csv two_tone_summary.csv}
         band {band band band.csv {}}
+        divider {divider divider-range divider_range.csv divider_range_summary.csv}
     }
     variable netlist_line "Front end: netlist/iwafe.spice (core and lumped coils) with its four leaves extracted from their layouts, capacitance only, as signoff/iwafe.toml sets them."
+    variable netlist_lines {
+        divider "Pair: iwafe_bias extracted from its layout, capacitance only, with iwafe_iq_mixers of netlist/iwafe_iq_core.spice (the divider and both mixers on their schematics, with estimated wire loads), as signoff/iwafe.toml sets them."
+    }
 }
 
 proc collect::folder {bench corner} {
@@ -89,6 +93,10 @@ proc collect::run {bench corner_list} {
     variable benches
     variable data
     variable netlist_line
+    variable netlist_lines
+    if {[dict exists $netlist_lines $bench]} {
+        set netlist_line [dict get $netlist_lines $bench]
+    }
     if {![dict exists $benches $bench]} {
         error "unknown sweep \"$bench\", not one of [dict keys $benches]"
     }
