@@ -3,6 +3,9 @@
 .param prf=-50 rf_on=1
 .include benches/drive_iq.spice
 
+* The start state: the master latch tipped by 0.1 V, since a balanced divider can stay balanced
+.ic v(xfe.xcore.xmix.xdiv.mp)=0.85 v(xfe.xcore.xmix.xdiv.mn)=0.95
+
 .control
 option gear reltol=1e-4
 
