@@ -320,6 +320,11 @@ proc model::probes {names} {
     set kept {}
     set found {}
     foreach line [split [read_text [file join $root benches saturation.spice]] \n] {
+        # The probe subcircuits come in their own file, copied in whole
+        if {[regexp {^\.include\s+probes\.spice\s*$} $line]} {
+            lappend kept [string trimright [read_text [file join $root benches probes.spice]] \n]
+            continue
+        }
         if {[regexp {^(xsat_\S+)} $line -> name]} {
             if {$name ni $names} {
                 continue

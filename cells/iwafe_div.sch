@@ -110,7 +110,7 @@ C {sg13g2_pr/cap_cmim.sym} 880 -700 0 0 {name=Ctq w=10u l=10u model=cap_cmim spi
 C {lab_pin.sym} 880 -670 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 -760 0 1 {name=l25 sig_type=std_logic lab=vtq}
 T {25 uA into one finger of
-a 40-finger tail, 1 mA each;
+a 54-finger tail, 1.35 mA each;
 their own replicas, so the
 tails need no degeneration} 540 -600 0 0 0.2 0.2 {}
 
@@ -198,7 +198,7 @@ N 2100 -500 2200 -500 {lab=hm}
 N 2200 -500 2300 -500 {lab=hm}
 N 2200 -500 2200 -400 {lab=hm}
 C {lab_wire.sym} 2200 -450 0 0 {name=l45 sig_type=std_logic lab=hm}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -370 0 0 {name=Mhm l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -370 0 0 {name=Mhm l=0.13u w=15u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2200 -340 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2200 -370 0 1 {name=l47 sig_type=std_logic lab=vss}
 N 2140 -370 2160 -370 {lab=ckn}
@@ -215,7 +215,8 @@ N 1940 -270 1960 -270 {lab=ckp}
 C {lab_pin.sym} 1940 -270 0 0 {name=l52 sig_type=std_logic lab=ckp}
 T {clock devices are the tails: no room
 for a sink under them at cold; 8 fingers
-of the clock replica each} 2060 -250 0 0 0.2 0.2 {}
+of the clock replica for the data pair,
+5 for the hold pair, so hm keeps its Vds} 2060 -250 0 0 0.2 0.2 {}
 
 T {slave latch, gives Q} 2660 -820 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 2700 -700 0 0 {name=Rs1 w=0.5u l=3.3u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -256,7 +257,7 @@ N 2800 -500 2900 -500 {lab=hs}
 N 2900 -500 3000 -500 {lab=hs}
 N 2900 -500 2900 -400 {lab=hs}
 C {lab_wire.sym} 2900 -450 0 0 {name=l63 sig_type=std_logic lab=hs}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 -370 0 0 {name=Mhs l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 -370 0 0 {name=Mhs l=0.13u w=15u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2900 -340 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2900 -370 0 1 {name=l65 sig_type=std_logic lab=vss}
 N 2840 -370 2860 -370 {lab=ckp}
@@ -276,35 +277,37 @@ so the loop divides by two} 2760 -250 0 0 0.2 0.2 {}
 
 T {I buffer} 3440 -820 0 0 0.3 0.3 {}
 C {lab_pin.sym} 3400 -570 0 0 {name=l71 sig_type=std_logic lab=mp}
-C {sg13g2_pr/cap_cmim.sym} 3430 -570 3 0 {name=Cai1 w=8u l=8u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 3430 -570 3 0 {name=Cai1 w=12u l=12u model=cap_cmim spiceprefix=X m=1}
 N 3460 -570 3500 -570 {lab=gip}
 C {lab_wire.sym} 3480 -570 0 0 {name=l95 sig_type=std_logic lab=gip}
 N 3500 -570 3540 -570 {lab=gip}
 N 3500 -610 3500 -570 {lab=gip}
-C {sg13g2_pr/rppd.sym} 3500 -640 0 0 {name=Rai1 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3500 -640 0 0 {name=Rai1 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3500 -670 0 0 {name=l72 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 3860 -570 0 1 {name=l73 sig_type=std_logic lab=mn}
-C {sg13g2_pr/cap_cmim.sym} 3830 -570 1 0 {name=Cai2 w=8u l=8u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 3830 -570 1 0 {name=Cai2 w=12u l=12u model=cap_cmim spiceprefix=X m=1}
 N 3800 -570 3780 -570 {lab=gin}
 C {lab_wire.sym} 3760 -570 0 0 {name=l96 sig_type=std_logic lab=gin}
 N 3780 -570 3740 -570 {lab=gin}
 N 3780 -610 3780 -570 {lab=gin}
-C {sg13g2_pr/rppd.sym} 3780 -640 0 0 {name=Rai2 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3780 -640 0 0 {name=Rai2 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3780 -670 0 0 {name=l74 sig_type=std_logic lab=vbb}
-T {0.1 pF and 20 kohm to vbb:
-the buffer takes its own DC} 3880 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3560 -570 0 0 {name=Bi1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.22 pF and 10 kohm to vbb, 2.2 ns:
+the buffer takes its own DC,
+and 0.9 of the latch swing} 3880 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3560 -570 0 0 {name=Bi1 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3580 -570 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3720 -570 0 1 {name=Bi2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3720 -570 0 1 {name=Bi2 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3700 -570 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {switches fully on the
-latch's 0.4 V} 3880 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3580 -700 0 0 {name=Rbi2 w=1u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {20 um, so the latch's
+0.4 V switches 1.35 mA} 3880 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3580 -700 0 0 {name=Rbi2 w=1u l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3580 -730 0 0 {name=l77 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 3700 -700 0 0 {name=Rbi1 w=1u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3700 -700 0 0 {name=Rbi1 w=1u l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3700 -730 0 0 {name=l78 sig_type=std_logic lab=vdd}
-T {730 ohm at 1 mA: 0.45 V or more
-of LO between the quad gates at slow} 3400 -800 0 0 0.2 0.2 {}
+T {520 ohm at 1.35 mA: the output pole
+near 3 GHz, above the LO, and 0.58 V
+between the quad gates at tt} 3400 -800 0 0 0.2 0.2 {}
 N 3580 -670 3580 -640 {lab=lin}
 N 3580 -640 3580 -600 {lab=lin}
 N 3580 -640 3540 -640 {lab=lin}
@@ -317,38 +320,38 @@ N 3580 -500 3640 -500 {lab=bi}
 N 3640 -500 3700 -500 {lab=bi}
 N 3640 -500 3640 -430 {lab=bi}
 C {lab_wire.sym} 3640 -470 0 0 {name=l79 sig_type=std_logic lab=bi}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3620 -400 0 0 {name=Bit l=0.26u w=120u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3620 -400 0 0 {name=Bit l=0.26u w=162u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3640 -370 0 0 {name=l80 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3640 -400 0 1 {name=l81 sig_type=std_logic lab=vss}
 N 3580 -400 3600 -400 {lab=vti}
 C {lab_pin.sym} 3580 -400 0 0 {name=l82 sig_type=std_logic lab=vti}
-T {1 mA, 40 times
+T {1.35 mA, 54 times
 its replica} 3680 -420 0 0 0.2 0.2 {}
 
 T {Q buffer, matches the I buffer} 3440 -320 0 0 0.3 0.3 {}
 C {lab_pin.sym} 3400 -70 0 0 {name=l83 sig_type=std_logic lab=sp}
-C {sg13g2_pr/cap_cmim.sym} 3430 -70 3 0 {name=Caq1 w=8u l=8u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 3430 -70 3 0 {name=Caq1 w=12u l=12u model=cap_cmim spiceprefix=X m=1}
 N 3460 -70 3500 -70 {lab=gqp}
 C {lab_wire.sym} 3480 -70 0 0 {name=l97 sig_type=std_logic lab=gqp}
 N 3500 -70 3540 -70 {lab=gqp}
 N 3500 -110 3500 -70 {lab=gqp}
-C {sg13g2_pr/rppd.sym} 3500 -140 0 0 {name=Raq1 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3500 -140 0 0 {name=Raq1 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3500 -170 0 0 {name=l84 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 3860 -70 0 1 {name=l85 sig_type=std_logic lab=sn}
-C {sg13g2_pr/cap_cmim.sym} 3830 -70 1 0 {name=Caq2 w=8u l=8u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 3830 -70 1 0 {name=Caq2 w=12u l=12u model=cap_cmim spiceprefix=X m=1}
 N 3800 -70 3780 -70 {lab=gqn}
 C {lab_wire.sym} 3760 -70 0 0 {name=l98 sig_type=std_logic lab=gqn}
 N 3780 -70 3740 -70 {lab=gqn}
 N 3780 -110 3780 -70 {lab=gqn}
-C {sg13g2_pr/rppd.sym} 3780 -140 0 0 {name=Raq2 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3780 -140 0 0 {name=Raq2 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3780 -170 0 0 {name=l86 sig_type=std_logic lab=vbb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3560 -70 0 0 {name=Bq1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3560 -70 0 0 {name=Bq1 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3580 -70 0 1 {name=l87 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3720 -70 0 1 {name=Bq2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3720 -70 0 1 {name=Bq2 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3700 -70 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 3580 -200 0 0 {name=Rbq2 w=1u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3580 -200 0 0 {name=Rbq2 w=1u l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3580 -230 0 0 {name=l89 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 3700 -200 0 0 {name=Rbq1 w=1u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3700 -200 0 0 {name=Rbq1 w=1u l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3700 -230 0 0 {name=l90 sig_type=std_logic lab=vdd}
 N 3580 -170 3580 -140 {lab=lqn}
 N 3580 -140 3580 -100 {lab=lqn}
@@ -362,7 +365,7 @@ N 3580 0 3640 0 {lab=bq}
 N 3640 0 3700 0 {lab=bq}
 N 3640 0 3640 70 {lab=bq}
 C {lab_wire.sym} 3640 30 0 0 {name=l91 sig_type=std_logic lab=bq}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3620 100 0 0 {name=Bqt l=0.26u w=120u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3620 100 0 0 {name=Bqt l=0.26u w=162u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3640 130 0 0 {name=l92 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3640 100 0 1 {name=l93 sig_type=std_logic lab=vss}
 N 3580 100 3600 100 {lab=vtq}

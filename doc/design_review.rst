@@ -667,3 +667,180 @@ A first version of the fault drew only the resistors narrower, which left the ta
 their current. The quad's source impedance then rose and more of the RF current went into Rpa and
 Rpb, so the quad did not clip, and the model gave -19.8 dBm at tt and -17.1 dBm at slow on the
 extracted leaves, above the bound (Design failures, tail fault too weak).
+
+The quadrature pair
+-------------------
+
+iwafe_iq is the front end with two half-current mixers in quadrature, driven from a divide-by-two
+on a 4.74 GHz clock (netlist/iwafe_iq.spice and netlist/iwafe_iq_core.spice). It reuses the bias,
+LNA and IF buffer leaves, drawn and extracted, and adds iwafe_iqmix and iwafe_div, which are not
+drawn yet and run on their schematics with estimated wire loads. The figures in this section come
+from ``signoff sim signoff/iwafe.toml BENCH`` on that mix, at the corners named, unless a row says
+otherwise.
+
+Runs named below:
+
+- ``conv_iq``, the conversion transient of the pair at -50 dBm, both paths, with the LO at the quad
+  gates and the supply power
+- ``comp_iq``, both paths at -33 and -50 dBm in one bench
+- ``lo_iq``, the short bench: the bias, the divider and both mixers from the operating point, for
+  the quadrature of the quad gates, its mismatch samples and the planted Q swap
+- ``startup_iq``, the same circuit from a 1 ns supply ramp with the clock running
+- ``margins_iq``, the operating point of the pair with the clock at its crossing
+- ``s11_iq``, ``nf_iq`` and ``nf_if_iq``, the match, the LNA's noise with the pair as its load, and
+  the noise estimate after ideal I/Q combining
+
+Findings of the plan's review
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - Q1
+     - The LO buffers give the quads too little swing, which costs each path its gain.
+     - serious
+     - Buffers of 1.35 mA into 520 ohm rppd with their own tail replicas, sized for the LO
+       window of the plan, and the row iq_lo_swing.
+     - conv_iq: 0.57, 0.41, 0.43 and 0.63 V at tt, slow, cold and fast against at least 0.45 V,
+       so the row is missed at slow and cold and stays open (Design failures, LO swing at slow
+       and cold). The gain holds: 19.2, 15.8, 19.9 and 21.4 dB against 14 dB. At the crossings
+       (make crossings) the least is 0.40 V at ss, 1.08 V, 85 C with wcs passives.
+   * - Q2
+     - A copy of the degenerated quad sink has no headroom as the buffers' tail at cold.
+     - serious
+     - Plain tails, each with its own diode replica from vsf, and AC-coupled buffer inputs biased
+       from vbb, 0.12 V under vdd, so the tails keep their margin whatever the latch level.
+     - margins_iq prints every device of the divider. The least margin of the pair is 0.074 V at
+       cold (the bias cell's Mpm), and the buffer pair's is 0.068 V at fast.
+   * - Q3
+     - 20 ns of start-up is impossible, since the bias takes about 44 ns at cold.
+     - moderate
+     - div_startup counts from the end of the supply ramp, bias included, within 100 ns.
+     - startup_iq: 48.8, 60.6, 67.8 and 40.4 ns at tt, slow, cold and fast.
+   * - Q4
+     - The pair's benches push CI past 30 minutes.
+     - moderate
+     - Compression at tt and fast in one bench; the quadrature, mismatch and fault rows on the
+       short bench; one conv_iq timed before the rows were set; the offset bench halved.
+     - A conv_iq transient takes about 195 CPU-seconds, a lo_iq run about 20, a startup_iq run
+       about 100. CI prints its wall and CPU time.
+
+The agreement of the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - M1
+     - model_agreement could not fail: the steered share came from the transient that the model
+       was compared with, so the agreement read 0.002 to 0.005 dB whatever the model's structure.
+     - serious
+     - The LNA's terms from the front end with the quad held, the mixer's from the mixer fed
+       through the LNA's output impedance with the LO running, and the comparison against a
+       separate whole front-end transient (The Verilog-A model, above).
+     - ``signoff sim signoff/iwafe.toml model`` on the extracted leaves: 0.029, 0.013, 0.006 and
+       0.066 dB at tt, slow, cold and fast, against at most 1 dB.
+
+Fresh review of the pair
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pair's schematics and benches were given to a reviewer who had no part in them, with the
+specification and the plan. It worked its cases with short schematic runs of its own (divider,
+mixers, bias, LNA and buffers all on their schematics) and by hand, and reported these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - F1
+     - iq_lo_swing failed at slow and cold with the first buffers (0.404 and 0.403 V). The plan
+       gives the LO window both at the quad gates and at the mixers' LO pins, and the LO sweep's
+       lo_pin_v is taken at the pins, ahead of the coupling caps, where it reads 1.18 times more.
+     - serious
+     - The row is read at the quad gates, behind the coupling caps, which is the stricter of the
+       two. The buffers were resized three times (Design failures, LO swing at slow and cold).
+     - conv_iq, as in Q1. The row stays open at slow and cold.
+   * - F2
+     - The hold clock devices sat 30 mV over Vdsat at cold and 11 mV at the ss 1.08 V 85 C
+       crossing with wcs passives, against 50 mV.
+     - serious
+     - The hold clock devices have 5 fingers, the data clock devices 8.
+     - margins_iq: the hold clock devices are no longer the least margin at any corner.
+   * - F3
+     - The quad gates' edges are 100 to 135 ps against the plan's 60 ps, since the buffer's output
+       pole (730 ohm against about 0.1 pF) lay below the LO.
+     - moderate
+     - The loads went to 520 ohm at 1.35 mA, which moved the pole near 3 GHz. Faster still costs
+       power that the 15 mW row at tt does not leave.
+     - conv_iq: the gain holds at every corner. The edge itself is not a row.
+   * - F4
+     - The start-up bench's 3 mV of .ic on one master output decayed before the supply was up, so
+       the start rested on the simulator's round-off.
+     - moderate
+     - 2 fF more on one master output in the start-up bench, stated in the deck.
+     - startup_iq, as in Q3. Runs with the asymmetry on the other output were not made.
+   * - F5
+     - The CPU budget counted only conversion transients; the 90 ns short bench at 36 runs would
+       have added about 50 CPU-minutes.
+     - moderate
+     - The short bench runs from its operating point (20 ns) for the quadrature, mismatch and
+       fault rows, and the supply ramp runs once a corner.
+     - CI's printed CPU time.
+   * - F6
+     - The divider's self-oscillation lies at 4.76 GHz at tt, 4.22 GHz at cold and 3.83 GHz at
+       fast, and dies out at slow, not inside 4.70 to 4.96 GHz at every corner as planned.
+     - minor
+     - None yet. The divider divides at 4.70 and 4.96 GHz and at -6 and +6 dBm at every corner
+       in the review's runs, which is what the plan's placement was for.
+     - ``make divider-range`` at tt and slow.
+
+The review also found, without a fault: the phase conventions hold (the Q LO lags in both start
+states, and Q's IF then leads I's by 90 degrees), the image rejection formula is that of ideal
+combining, the half-current pair loads lna_out as one mixer does (200 ohm at 36.7 degrees against
+189 ohm at 36.8 degrees at 2.44 GHz), the divider disturbs vsf by 0.2 to 0.5 mV peak to peak, and
+the planted Q swap reads 180 degrees on the short bench's nodes.
+
+Changes from the plan
+~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Change
+     - Reason
+     - Run
+   * - The divider takes its bias from vsf alone, through an RC filter, a 50 uA copy of the vsf
+       replica and PMOS mirrors into its own replicas. The bias cell is unchanged.
+     - The drawn bias cell and its LVS stay as they are. The filter keeps the clock off the IF
+       followers' bias.
+     - margins_iq, conv_iq at every corner
+   * - iq_lo_swing is the fundamental between glp and gln, not half of it.
+     - The plan's LO figures "a side" (0.28 V for 13.45 dB at slow, 0.54 V for 15.66 dB) are the LO
+       sweep's lo_pin_v, the differential fundamental, so the window is set in that quantity.
+     - conv_iq
+   * - The short bench is two decks of one circuit: lo_iq from the operating point and
+       startup_iq from the supply ramp.
+     - CPU time (F5). Mismatch and the planted swap bear on the quadrature, not on the start-up.
+     - lo_iq, startup_iq
+   * - The offset bench averages two windows of 20 LO periods each, not two IF periods.
+     - It halves a bench that runs 12 samples. At tt the offset read 0.158 mV both ways and the
+       drift between windows 0.33 uV against 0.13 uV.
+     - offset (signoff sim, tt, one sample each way)

@@ -1,10 +1,14 @@
 # iwafe
 
-iwafe is the receive front end of a 2.4 GHz ISM radio on IHP SG13G2. A cascode LNA with a series
-interstage inductor drives a micromixer, whose Gilbert quad switches at 2.37 GHz and hands a
-30 MHz differential IF to a pair of source followers. Every transistor is sg13_lv, the supply is
-1.08 to 1.32 V and the temperature -40 to 85 C. At typical it draws 8.9 mW and converts with
-18.4 dB of voltage gain from the RF pin to the IF (extracted leaves).
+iwafe is the receive front end of a 2.4 GHz ISM radio on IHP SG13G2, in two forms. The single
+front end, iwafe, is a cascode LNA with a series interstage inductor driving a micromixer, whose
+Gilbert quad switches at 2.37 GHz and hands a 30 MHz differential IF to a pair of source followers.
+At typical it draws 8.9 mW and converts with 18.4 dB of voltage gain from the RF pin to the IF
+(extracted leaves). The quadrature pair, iwafe_iq, is the same LNA driving two half-current mixers
+whose LO comes from a divide-by-two on a 4.74 GHz clock, for a low-IF receiver that rejects its
+image. At typical it draws 14.7 mW and converts with 19.2 dB on each path, with the I and Q IFs
+0.08 degrees off quadrature (schematic divider and mixers, drawn leaves extracted). Every
+transistor is sg13_lv, the supply is 1.08 to 1.32 V and the temperature -40 to 85 C.
 
 ```
             +--------------------+           +-------------------------+     +-------------+
@@ -14,10 +18,17 @@ interstage inductor drives a micromixer, whose Gilbert quad switches at 2.37 GHz
             +--------------------+   vdd     +-------------------------+     +-------------+
                Ls to vss                        ^ lop, lon (AC coupled)
  iref --> iwafe_bias --> vg, vcg, vmir, vlo, vq, vsf
+
+ the pair, iwafe_iq:
+ rf --Lg--> iwafe_lna --lna_out--+--> iwafe_iqmix (I) --> iwafe_ifbuf --> ifip, ifin
+                                 +--> iwafe_iqmix (Q) --> iwafe_ifbuf --> ifqp, ifqn
+                                        ^ lip, lin          ^ lqp, lqn (Q lags I by 90 degrees)
+ lo2p, lo2n (4.74 GHz) --> iwafe_div: two CML latches, clock devices as tails, one buffer a phase
 ```
 
 The four coils (Lg 6.4 nH, Ls 1.5 nH, Lin 3 nH, Ld 6.8 nH, each with a Q of 12 at 2.44 GHz) sit
-in netlist/iwafe.spice around the core, netlist/iwafe_core.spice. The core holds the four leaf
+in netlist/iwafe.spice around the core, netlist/iwafe_core.spice, and in netlist/iwafe_iq.spice
+around the pair's core, netlist/iwafe_iq_core.spice. The core holds the four leaf
 cells, which are xschem schematics in cells/, each drawn in Magic by a script in layout/. The
 drawn core is 358 by 183 um (65,514 um²):
 
@@ -31,7 +42,10 @@ characteristics is repeated here. Unless a row says otherwise, each figure comes
 `signoff run signoff/iwafe.toml` on 2026-12-24, the CI run, with all four leaves extracted from
 their layouts (capacitance only) and estimated wire loads on the nets between them. Rows marked
 model come from the Verilog-A model in the same run, with its parameters from block runs on the
-extracted leaves at that corner.
+extracted leaves at that corner. The model rows, cascade IIP3, model against transistor gain and
+LNA IIP3, come from `signoff sim signoff/iwafe.toml model` at each corner once the model's block runs
+were split from the run it is judged against (design review, The Verilog-A model). The IF offset
+comes from the bench as it was then, with means over whole IF periods.
 
 | parameter | conditions | limit | tt | slow | cold | fast | min | max | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -40,18 +54,52 @@ extracted leaves at that corner.
 | gain change, -33 against -50 dBm (dB) | single tones | at most 1 | 0.057 | 0.033 | 0.065 | 0.079 | 0.033 | 0.079 | extracted |
 | LNA noise figure (dB) | 2.40 to 2.48 GHz, to lna_out, mixer attached | at most 5 | 1.96 | 2.65 | 1.75 | 1.37 | 1.37 | 2.65 | extracted |
 | S11 (dB) | 2.40 to 2.48 GHz, highest | at most -7 | -26.4 | -16.9 | -18.1 | -18.6 | -26.4 | -16.9 | extracted |
-| cascade IIP3 (dBm) | 2.40 and 2.41 GHz | at least -22 | -12.2 | -9.8 | -12.7 | -13.4 | -13.4 | -9.8 | model |
-| model against transistor gain (dB) | -50 dBm | at most 1 | 0.002 | 0.002 | 0.004 | 0.005 | 0.002 | 0.005 | model and extracted |
+| cascade IIP3 (dBm) | 2.40 and 2.41 GHz | at least -22 | -12.3 | -9.8 | -12.8 | -13.6 | -13.6 | -9.8 | model |
+| model against transistor gain (dB) | -50 dBm, against a transistor run no parameter came from | at most 1 | 0.029 | 0.013 | 0.006 | 0.066 | 0.006 | 0.066 | model and extracted |
 | LNA stability factor mu | 0.1 to 10 GHz, lowest | above 1 | 1.223 | 1.243 | 1.181 | 1.203 | 1.181 | 1.243 | extracted |
 | supply power (mW) | LO running, iref counted | at most 15 | 8.91 | | | | | | extracted |
 | least saturation margin (V) | LO at its crossing | at least 0.05 (project) | 0.087 | 0.081 | 0.074 | 0.087 | 0.074 | 0.087 | extracted |
-| LNA IIP3 (dBm), stretch | 2.40 and 2.41 GHz | at least -12 | -3.4 | | | | | | model |
+| LNA IIP3 (dBm), stretch | 2.40 and 2.41 GHz | at least -12 | +1.1 | | | | | | model |
 | interstage gain (dB), stretch | against the cascode without Lin | at least 1.5 | 3.08 | | | | | | schematic |
 | front-end noise figure, SSB (dB), stretch | to the IF, image folded in | at most 7 | 6.84 | 8.51 | 6.19 | 5.58 | 5.58 | 8.51, missed | extracted, .noise estimate |
 | front-end noise figure, DSB (dB), reported | to the IF | | 3.72 | 5.36 | 3.04 | 2.50 | 2.50 | 5.36 | extracted, .noise estimate |
 | IF offset (mV), reported | 12 mismatch samples, mean and 3 sigma | | -7.3 to 7.4 | | | | | | extracted |
 | 1 dB compression point (dBm) | available RF power, `make compression` | | -20.0 | -17.9 | | | | | extracted |
 | transistor two-tone IIP3 (dBm) | 2.40 and 2.41 GHz, `make two-tone` | | -11.7 | -8.9 | | | | | extracted |
+
+### The quadrature pair
+
+The pair's rows are project rows of `signoff run signoff/iwafe.toml`. Its bias, LNA and IF buffer
+leaves run extracted from their layouts, and its own leaves, iwafe_iqmix and iwafe_div, on their
+schematics with estimated wire loads, since they are not drawn yet (iq_layout in signoff/pending).
+The figures below come from `signoff sim signoff/iwafe.toml BENCH` on 2026-12-24 with the design as
+committed, one bench at a time, so every figure is schematic for the two new leaves.
+
+| parameter | conditions, bench | limit | tt | slow | cold | fast |
+|---|---|---|---|---|---|---|
+| conversion gain, lesser path (dB) | -50 dBm at 2.40 GHz, conv_iq | at least 14 | 19.22 | 15.76 | 19.94 | 21.44 |
+| IF phase error (deg) | Q against I less 90, conv_iq | at most 3 | 0.08 | 0.03 | 0.14 | 0.19 |
+| gain imbalance (dB) | conv_iq | at most 0.5 | 0.011 | 0.006 | 0.008 | 0.001 |
+| image rejection (dB), stretch | from the two above | at least 30 | 60.8 | 66.8 | 57.7 | 55.4 |
+| supply power (mW) | clock running, conv_iq | at most 15 | 14.72 | | | |
+| LO between the quad gates (V) | fundamental, lesser path, conv_iq | at least 0.45 | 0.57 | 0.41, missed | 0.43, missed | 0.63 |
+| gain change, -33 against -50 dBm (dB) | both paths, comp_iq | at most 1 | 0.046 | | | 0.085 |
+| LNA noise figure (dB) | pair as load, nf_iq | at most 5 | 1.96 | 2.65 | 1.76 | 1.37 |
+| S11 (dB) | 2.40 to 2.48 GHz, s11_iq | at most -7 | -26.5 | -16.9 | -18.1 | -18.7 |
+| least saturation margin (V) | clock at its crossing, margins_iq | at least 0.05 | 0.087 | 0.081 | 0.074 | 0.068 |
+| quad gate phase error (deg) | short bench, lo_iq | at most 3 | 0.02 | 0.02 | 0.02 | 0.03 |
+| quad gate phase error, 12 mismatch samples (deg) | short bench, lo_iq | at most 3 | | 1.24 | 2.25 | |
+| start-up (ns) | from a 1 ns supply ramp, startup_iq | at most 100 | 48.8 | 60.6 | 67.8 | 40.4 |
+| noise figure after ideal I/Q combining (dB), stretch | .noise estimate, nf_if_iq | at most 7 | 4.77 | 6.60 | 3.98 | 3.31 |
+
+The LO falls short of 0.45 V at slow and cold, where the rppd loads of the divider's buffers are
+lowest or the devices slowest. It stays in signoff/pending with its figures (Design failures, LO
+swing at slow and cold), while the gain holds at every corner. The noise figure after combining is an estimate from
+.noise with both quads held in each LO state (benches/nf_if_iq.sp). The planted circuit fault of
+the pair, lqp and lqn crossed into the Q mixer, puts Q 90 degrees ahead of I and fails
+iq_gate_phase on the short bench. `make divider-range` found the divider dividing at all 30 clock
+points (4.70 to 4.96 GHz, -6 to +6 dBm) at tt and at slow, with the LO at least 0.50 V at tt and
+below 0.45 V at every point at slow (doc/data/divider_range.csv).
 
 `signoff run signoff/iwafe_core.toml` judges the drawn core as a whole: zero DRC errors in the
 kit's KLayout deck and an LVS match for the core and each leaf, and the conversion gain of the
@@ -83,7 +131,8 @@ signoff/pending lists each of them with its reason.
 | `make model` | compiles model/iwafe.va with OpenVAF into build/iwafe.osdi |
 | `make check` | the tcltest cases (tests/all.tcl), then `signoff run` on each configuration in signoff/ |
 | `make review-runs` | the tail current share at slow (schematic) and the interstage step-up at every corner |
-| `make crossings` | the shortest benches and the margins at ss 1.08 V 85 C (wcs passives), ff 1.08 V 85 C and ff 1.32 V -40 C (bcs passives) |
+| `make crossings` | the shortest benches and the margins, the pair's too, at ss 1.08 V 85 C (wcs passives), ff 1.08 V 85 C and ff 1.32 V -40 C (bcs passives) |
+| `make divider-range` | the pair's divider over 4.70 to 4.96 GHz and -6 to +6 dBm at tt and slow, into doc/data/divider_range.csv |
 | `make lo-sweep`, `make compression`, `make two-tone`, `make band` | the long sweeps at tt and slow on the extracted leaves, each into its table in doc/data (two-tone also runs the model for its IIP3) |
 | `make plots` | draws the curves in doc/ from the tables in doc/data |
 
@@ -99,9 +148,9 @@ takes a little over a CPU-minute. The long sweeps are not part of CI: `make lo-s
 
 | path | contents |
 |---|---|
-| cells/ | the four leaf cells, hand-drawn xschem schematics |
+| cells/ | the leaf cells, hand-drawn xschem schematics: the four of iwafe and the pair's iwafe_iqmix and iwafe_div |
 | layout/ | a Magic script for each leaf and one for the core, their shared drawing procs, the script that draws doc/layout.png, and rules.tcl, which measures LU.b and the wide-metal spaces on a GDS |
-| netlist/ | the hand-written levels above the leaf cells and the coil model |
+| netlist/ | the hand-written levels above the leaf cells, for iwafe and for the pair, and the coil model |
 | benches/ | ngspice decks, one a bench, their Tcl post scripts, the model bench (model.tcl) and the long sweeps (sweep_*) |
 | model/iwafe.va | the Verilog-A model of the front end |
 | tcl/measure.tcl | tone amplitude at a bin, IIP3, compression step and point, slopes and the Friis sums |

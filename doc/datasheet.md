@@ -8,7 +8,7 @@ All transistors are sg13_lv MOS. The drawn core holds the four blocks without th
 four coils (Lg, Ls, Lin, Ld) are placed outside it.
 
 At typical the front end converts with 18.4 dB of voltage gain from the RF pin to the IF, with a
-single-sideband noise figure of 6.8 dB to the IF and a cascade IIP3 of -12.2 dBm (model), and
+single-sideband noise figure of 6.8 dB to the IF and a cascade IIP3 of -12.3 dBm (model), and
 draws 8.9 mW from 1.2 V.
 
 ## Pins
@@ -56,7 +56,11 @@ Unless a row says otherwise, each figure comes from `signoff run signoff/iwafe.t
 2026-12-24, the CI run, on the front end with its four leaves extracted from their layouts
 (capacitance only) and estimated wire loads on the nets between them. Rows marked model come from
 the Verilog-A model in the same run, with its parameters from block runs on the extracted leaves at
-that corner. Minimum and maximum are over the four corners.
+that corner. The model rows, cascade IIP3, model against transistor gain and LNA IIP3, come from
+`signoff sim signoff/iwafe.toml model` at each corner once the model's block runs were split from
+the run it is judged against (design review, The Verilog-A model). The IF offset comes from the
+bench as it was then, with means over whole IF periods. Minimum and maximum are over the four
+corners.
 
 | parameter | conditions | limit | tt | slow | cold | fast | min | max | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -65,12 +69,12 @@ that corner. Minimum and maximum are over the four corners.
 | gain change, -33 against -50 dBm (dB) | single tones | at most 1 | 0.057 | 0.033 | 0.065 | 0.079 | 0.033 | 0.079 | extracted |
 | LNA noise figure (dB) | 2.40 to 2.48 GHz, to lna_out, mixer attached | at most 5 | 1.96 | 2.65 | 1.75 | 1.37 | 1.37 | 2.65 | extracted |
 | S11 (dB) | 2.40 to 2.48 GHz, highest | at most -7 | -26.4 | -16.9 | -18.1 | -18.6 | -26.4 | -16.9 | extracted |
-| cascade IIP3 (dBm) | 2.40 and 2.41 GHz | at least -22 | -12.2 | -9.8 | -12.7 | -13.4 | -13.4 | -9.8 | model |
-| model against transistor gain (dB) | -50 dBm | at most 1 | 0.002 | 0.002 | 0.004 | 0.005 | 0.002 | 0.005 | model and extracted |
+| cascade IIP3 (dBm) | 2.40 and 2.41 GHz | at least -22 | -12.3 | -9.8 | -12.8 | -13.6 | -13.6 | -9.8 | model |
+| model against transistor gain (dB) | -50 dBm, against a transistor run no parameter came from | at most 1 | 0.029 | 0.013 | 0.006 | 0.066 | 0.006 | 0.066 | model and extracted |
 | LNA stability factor mu | 0.1 to 10 GHz, lowest | above 1 | 1.223 | 1.243 | 1.181 | 1.203 | 1.181 | 1.243 | extracted |
 | supply power (mW) | LO running, iref counted | at most 15 | 8.91 | | | | | | extracted |
 | least saturation margin (V) | LO at its crossing | at least 0.05 (project) | 0.087 | 0.081 | 0.074 | 0.087 | 0.074 | 0.087 | extracted |
-| LNA IIP3 (dBm), stretch | 2.40 and 2.41 GHz | at least -12 | -3.4 | | | | | | model |
+| LNA IIP3 (dBm), stretch | 2.40 and 2.41 GHz | at least -12 | +1.1 | | | | | | model |
 | interstage gain (dB), stretch | against the cascode without Lin | at least 1.5 | 3.08 | | | | | | schematic |
 | front-end noise figure, SSB (dB), stretch | to the IF, image folded in | at most 7 | 6.84 | 8.51 | 6.19 | 5.58 | 5.58 | 8.51, missed | extracted, .noise estimate |
 | front-end noise figure, DSB (dB), reported | to the IF | | 3.72 | 5.36 | 3.04 | 2.50 | 2.50 | 5.36 | extracted, .noise estimate |

@@ -185,3 +185,56 @@ quad. The mixer's intercept current only halved, and the model gave -19.8 dBm at
 at slow on the extracted leaves, so iip3_cascade still held. The fault now draws the sinks whole at
 an eighth of their size, with Mqa and Mqb narrower too, which leaves each tail an eighth of its
 current.
+
+## LO swing at slow and cold
+
+The pair's LO, the fundamental between the quad gates glp and gln, must be at least 0.45 V at every
+corner. It falls short at slow and cold in every version of the divider's buffers so far, while tt
+and fast sit at 0.53 to 0.66 V. At slow the rppd loads are at bcs, and the buffer's output pole
+(its load against about 0.1 pF: the mixer's 0.3 pF coupling cap in series with the quad gates, the
+wires and the buffer's own drain) lies near the LO frequency.
+
+| attempt | buffer | slow (V) | cold (V) | power at tt (mW) |
+|---|---|---|---|---|
+| 1 | 1.0 mA into 730 ohm, 16 um pair, 0.1 pF input coupling | 0.404 | 0.403 | 13.9 |
+| 2 | 1.35 mA into 520 ohm, hold clock devices 5 fingers | 0.423 | 0.437 | 14.7 |
+| 3 | 1.55 mA into 520 ohm, latch current cut by a quarter with 1.27 times the latch loads | 0.409 | 0.411 | 14.9 |
+| 4 | attempt 2 with a 20 um pair and 0.22 pF input coupling | 0.419 | 0.431 | 14.7 |
+| 5 | attempt 4 with the buffer inputs' bias resistors halved to 10 kohm | 0.406 | 0.426 | 14.7 |
+
+All are from `signoff sim signoff/iwafe.toml conv_iq` on the schematic divider and mixers. Attempt
+4 gave the most swing, but its 0.22 pF input coupling with 20 kohm settled in 4.4 ns, so the LO
+still moved by 0.35 dB across the window at fast and the IF phase error rose to 0.85 degrees at
+cold. Attempt 5 settles in 2.2 ns (0.23 dB at fast, IF phase error at most 0.19 degrees) and is
+the design as it stands. Attempt 3 showed that more buffer current does not help while the latch swing cannot
+switch it fully, and it lost the buffer pair's margin at fast (15 mV), so it was taken back. The
+power row at tt leaves no room for more current. The next step is a bias for the buffer tails that
+follows the rppd corner (a current set by an rppd replica), which holds the swing where the loads
+are low. The row stays open.
+
+## Hold clock devices in triode at cold
+
+With all four clock devices at 8 fingers, the hold pair (3 um, one finger each) carried nearly the
+data pair's current on half its width, and its larger Vgs put its tail node 45 mV below the data
+pair's. At cold the hold clock devices Mhm and Mhs had 30 mV of Vds - Vdsat, against the 50 mV that
+iq_bias_margin asks (39 mV at slow, 11 mV at the ss 1.08 V 85 C crossing with wcs passives, in the
+fresh review's operating points). With 5 fingers on the hold clock devices their margin is no longer
+the least. The pair's least margin is then 0.074 V at cold, in the bias cell's mirror Mpm
+(`signoff sim signoff/iwafe.toml margins_iq`, schematic divider and mixers).
+
+## Start-up tie-break that decayed
+
+The start-up bench first broke the divider's symmetry with 3 mV of .ic on one master output. The
+.ic is taken at t = 0, where the supply is still 0 V, and the imbalance decayed through the load
+before the supply was up: the master's differential fundamental was 2 uV at 5 ns and 6 pV at
+45 ns at tt. Runs with and without it started at the same moment, so the result rested on the
+simulator's round-off. The bench now puts 2 fF more on one master output, which the clock's common
+mode turns into a differential kick while the supply rises.
+
+## Short bench too long for CI
+
+The first short bench ran the supply ramp and the quadrature in one 90 ns transient, about
+100 CPU-seconds a run. The quadrature row runs at four corners, the mismatch row at 24 samples and
+the planted fault at four corners again, which came to about 53 CPU-minutes. The quadrature,
+mismatch and fault now run on the same circuit from its operating point, 20 ns a run, and the
+supply ramp runs once a corner for div_startup (startup_iq).
