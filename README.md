@@ -137,12 +137,12 @@ signoff/pending lists each of them with its reason.
 | `make plots` | draws the curves in doc/ from the tables in doc/data |
 
 `bash .ci/run` installs what is missing, runs `make check` and ends with a line of the form
-`N passed, N failed`. On a clean clone with an empty HOME on an 8-core machine it ended with
-"221 passed, 0 failed" after 1108 s of wall time, with SIGNOFF PASS from both configurations. The
-front end on its extracted leaves took about 17 minutes of it, the model bench and its fault
-included, and the drawn core under 2 minutes. One conversion transient on the extracted leaves
-takes a little over a CPU-minute. The long sweeps are not part of CI: `make lo-sweep`,
-`make compression` and `make two-tone` each took 45 to 60 CPU-minutes at tt and slow.
+`N passed, N failed`, after printing its wall and CPU time. On a clean clone with an empty HOME on
+an 8-core machine it ended with "325 passed, 0 failed" after 2148 s of wall time and 180 CPU-minutes.
+`signoff run signoff/iwafe.toml` ended SIGNOFF OPEN, with iq_lo_swing the one open row and all three
+planted faults caught, and `signoff run signoff/iwafe_core.toml` SIGNOFF PASS. The wall time is over
+the 30 minutes aimed at: the spec rows of the two front ends took 1495 s of it and the faults 493 s,
+while one long-running simulation outside CI shared the machine. The long sweeps are not part of CI.
 
 ## Files
 
