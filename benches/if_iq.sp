@@ -14,7 +14,7 @@ lnor lna_out vdd 9.4n
 inor vdd lna_out dc 0 sin(0 {inor} 2.40e9)
 .param inor=68u
 
-xmix vdd 0 lna_out lo2p lo2n mip min mqp mqn vcg vmir vlo vq vsf iwafe_iq_mixers
+xmix vdd vdd 0 lna_out lo2p lo2n mip min mqp mqn vcg vmir vlo vq vsf iwafe_iq_mixers
 xbufi vdd 0 mip min ifip ifin vsf iwafe_ifbuf
 xbufq vdd 0 mqp mqn ifqp ifqn vsf iwafe_ifbuf
 

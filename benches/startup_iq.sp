@@ -4,12 +4,13 @@
 
 * Supply and reference ramp up together in 1 ns, with the clock running from the start
 vdd vdd 0 pwl(0 0 1n {vdd})
+vddlo vddlo 0 pwl(0 0 1n {vdd})
 iref vdd iref pwl(0 0 1n 50u)
 xbias vdd 0 iref vg vcg vmir vlo vq vsf iwafe_bias
 
 * No LNA: lna_out returns to vdd through a copy of Ld, and the mixers' IF outputs are left open
 xld vdd lna_out coil l={coil_ld}
-xmix vdd 0 lna_out lo2p lo2n mip min mqp mqn vcg vmir vlo vq vsf iwafe_iq_mixers
+xmix vdd vddlo 0 lna_out lo2p lo2n mip min mqp mqn vcg vmir vlo vq vsf iwafe_iq_mixers
 
 * A perfectly symmetric divider can stay balanced, since the simulation has no noise. A few mV
 * of .ic at t = 0 decay through the loads before the supply is up, so 2 fF more on one master

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 50u
 xbias vdd 0 iref vg vcg vmir vlo vq vsf iwafe_bias
 xld vdd lna_out coil l={coil_ld}
-xmix vdd 0 lna_out lo2p lo2n mip min mqp mqn vcg vmir vlo vq vsf iwafe_iq_mixers
+xmix vdd vdd 0 lna_out lo2p lo2n mip min mqp mqn vcg vmir vlo vq vsf iwafe_iq_mixers
 
 * The start state, one latch tipped by 0.1 V, since a balanced divider can stay balanced
 .ic v(xmix.xdiv.mp)=0.85 v(xmix.xdiv.mn)=0.95
