@@ -19,7 +19,7 @@ xmix vdd vddlo 0 lna_out lo2p lo2n mip min mqp mqn vcg vmir vlo vq vsf iwafe_iq_
 option gear reltol=1e-4
 set wr_singlescale
 set wr_vecnames
-save v(xmix.xmixi.glp) v(xmix.xmixi.gln) v(xmix.xmixq.glp) v(xmix.xmixq.gln) i(vddlo)
+save v(xmix.xmixi.glp) v(xmix.xmixi.gln) v(xmix.xmixq.glp) v(xmix.xmixq.gln) v(xmix.xdiv.ckp) v(xmix.xdiv.ckn) i(vddlo)
 
 * The bias is up from the start, so 11.5 ns settle the LO coupling (RC at most 5 ns), then
 * the last 20 LO periods give the quadrature and the swing
@@ -27,6 +27,6 @@ tran 4p 20n 0 4p
 meas tran lo_supply avg i(vddlo) from=11.56n to=20n
 let div_current_ma = -lo_supply * 1000
 print div_current_ma
-wrdata lo_iq.dat v(xmix.xmixi.glp) v(xmix.xmixi.gln) v(xmix.xmixq.glp) v(xmix.xmixq.gln)
+wrdata lo_iq.dat v(xmix.xmixi.glp) v(xmix.xmixi.gln) v(xmix.xmixq.glp) v(xmix.xmixq.gln) v(xmix.xdiv.ckp) v(xmix.xdiv.ckn)
 .endc
 .end

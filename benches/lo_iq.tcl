@@ -10,6 +10,7 @@ namespace eval lo_iq {
         i {v(xmix.xmixi.glp) v(xmix.xmixi.gln)}
         q {v(xmix.xmixq.glp) v(xmix.xmixq.gln)}
     }
+    variable clock {v(xmix.xdiv.ckp) v(xmix.xdiv.ckn)}
 }
 
 proc lo_iq::differential {table path} {
@@ -69,6 +70,7 @@ proc lo_iq::figures {table end {startup 0}} {
     set result [dict create]
     set startups {}
     set swings {}
+    set slopes {}
     foreach path {i q} {
         set values [differential $table $path]
         lassign [measure::phasor $times $values $lo_freq $t_final $end] final phase
@@ -76,18 +78,32 @@ proc lo_iq::figures {table end {startup 0}} {
         dict set result phase_$path $phase
         dict set result lo_${path}_v $final
         lappend swings $final
+        lappend slopes [measure::crossing_slope $times $values $t_final $end]
         if {$startup} {
             set envelope [envelope $times $values $t_final]
             lappend startups [expr {[settled_from $envelope [expr {0.9 * $final}]] - $ramp_end}]
         }
     }
     dict set result lo_swing_v [measure::worst $swings min]
+    dict set result lo_slope_v_per_ns [expr {[measure::worst $slopes min] * 1e-9}]
     if {$startup} {
         dict set result startup_ns [expr {[measure::worst $startups max] * 1e9}]
     }
     dict set result gate_phase_error_deg \
         [expr {abs([measure::quadrature_error [dict get $result phase_i] [dict get $result phase_q]])}]
     return $result
+}
+
+# Duty error of the clock at the divider's clock devices, in percent, over
+# the same last LO periods
+proc lo_iq::clock_duty {table end} {
+    variable clock
+    variable lo_freq
+    variable final_periods
+    lassign $clock positive negative
+    set values [lmap p [dict get $table $positive] n [dict get $table $negative] {expr {$p - $n}}]
+    return [measure::duty_error [dict get $table time] $values \
+        [expr {$end - $final_periods / $lo_freq}] $end]
 }
 
 # tclsh benches/lo_iq.tcl reads the short bench's run (20 ns), and with the
@@ -97,8 +113,10 @@ if {[info script] eq $::argv0} {
         set figures [lo_iq::figures [measure::read_table [file join $env(SIGNOFF_DIR) startup_iq.dat]] 90e-9 1]
         set names {startup_ns gate_phase_error_deg lo_swing_v}
     } elseif {$argv eq ""} {
-        set figures [lo_iq::figures [measure::read_table [file join $env(SIGNOFF_DIR) lo_iq.dat]] 20e-9]
-        set names {gate_phase_error_deg lo_swing_v lo_i_v lo_q_v}
+        set table [measure::read_table [file join $env(SIGNOFF_DIR) lo_iq.dat]]
+        set figures [lo_iq::figures $table 20e-9]
+        dict set figures clock_duty_error_pct [expr {abs([lo_iq::clock_duty $table 20e-9])}]
+        set names {gate_phase_error_deg lo_swing_v lo_i_v lo_q_v lo_slope_v_per_ns clock_duty_error_pct}
     } else {
         error "usage: tclsh benches/lo_iq.tcl ?startup?"
     }

@@ -455,6 +455,77 @@ proc measure::crossing {x y level} {
     error "y never reaches $level between x = [lindex $x 0] and [lindex $x end]"
 }
 
+# Every crossing of zero inside [t0, t1], as a list of time, slope and sense
+# (1 rising, -1 falling), each interpolated on its own segment
+proc measure::zero_crossings {times values t0 t1} {
+    set times [numbers $times times]
+    set values [numbers $values values]
+    set t0 [number $t0 t0]
+    set t1 [number $t1 t1]
+    set count [llength $times]
+    if {$count != [llength $values]} {
+        error "times and values differ in length ($count, [llength $values])"
+    }
+    if {$t1 <= $t0} {
+        error "window end $t1 is not after its start $t0"
+    }
+    set result {}
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set ta [lindex $times $i]
+        set tb [lindex $times [expr {$i + 1}]]
+        set va [lindex $values $i]
+        set vb [lindex $values [expr {$i + 1}]]
+        if {$tb <= $ta} {
+            error "times do not increase at index [expr {$i + 1}]"
+        }
+        if {($va < 0.0) == ($vb < 0.0)} {
+            continue
+        }
+        set t [expr {$ta + ($tb - $ta) * $va / ($va - $vb)}]
+        if {$t < $t0 || $t > $t1} {
+            continue
+        }
+        lappend result $t [expr {($vb - $va) / ($tb - $ta)}] [expr {$vb > $va ? 1 : -1}]
+    }
+    return $result
+}
+
+# Mean magnitude of the slope at the crossings of zero in a window
+proc measure::crossing_slope {times values t0 t1} {
+    set slopes {}
+    foreach {t slope sense} [zero_crossings $times $values $t0 $t1] {
+        lappend slopes [expr {abs($slope)}]
+    }
+    if {[llength $slopes] < 2} {
+        error "fewer than two crossings of zero in the window"
+    }
+    return [expr {[tcl::mathop::+ {*}$slopes] / [llength $slopes]}]
+}
+
+# Duty error in percent of a differential clock: its mean high time over its
+# mean period, less one half, from the whole periods that the window holds
+proc measure::duty_error {times values t0 t1} {
+    set rising {}
+    set falling {}
+    foreach {t slope sense} [zero_crossings $times $values $t0 $t1] {
+        if {$sense > 0} {
+            lappend rising $t
+        } elseif {[llength $rising] > 0} {
+            lappend falling $t
+        }
+    }
+    set periods [expr {min([llength $rising] - 1, [llength $falling])}]
+    if {$periods < 1} {
+        error "no whole period of the clock in the window"
+    }
+    set high 0.0
+    for {set k 0} {$k < $periods} {incr k} {
+        set high [expr {$high + [lindex $falling $k] - [lindex $rising $k]}]
+    }
+    set period [expr {([lindex $rising $periods] - [lindex $rising 0]) / $periods}]
+    return [expr {100.0 * ($high / $periods / $period - 0.5)}]
+}
+
 # Input level where the gain has fallen by drop dB from its value at the first (lowest) level
 proc measure::compression_point {levels gains {drop 1.0}} {
     set levels [numbers $levels "input levels"]
