@@ -82,7 +82,7 @@ clean:
 # Each writes its table to doc/data, failed points included, so a failed signoff sim does not stop the target.
 SWEEP_CORNERS := tt,slow
 
-.PHONY: lo-sweep compression two-tone band divider-range plots
+.PHONY: lo-sweep compression two-tone band divider-range shares plots
 
 lo-sweep: netlists layouts model
 	-signoff sim runs/sweeps.toml lo_sweep --corner $(SWEEP_CORNERS) --samples 0
@@ -101,6 +101,11 @@ two-tone: netlists layouts model
 band: netlists layouts model
 	-signoff sim runs/sweeps.toml band --corner $(SWEEP_CORNERS) --samples 0
 	tclsh benches/sweep_collect.tcl band $(SWEEP_CORNERS)
+
+# Shares of the pair's IF phase error by device group, 12 samples at tt and cold, schematic leaves
+shares: netlists layouts model
+	-signoff sim runs/shares.toml shares --corner tt,cold --samples 12 --schematic
+	tclsh benches/shares_collect.tcl tt,cold
 
 divider-range: netlists layouts model
 	-signoff sim runs/sweeps.toml divider --corner $(SWEEP_CORNERS) --samples 0

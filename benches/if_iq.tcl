@@ -17,7 +17,9 @@ proc if_iq::window {table t0} {
     set t1 [expr {$t0 + 1 / 30e6}]
     foreach path {i q} {
         lassign [differential_phasor $table {*}[dict get $paths $path] 30e6 $t0 $t1] amplitude($path) phase($path)
-        measure::positive $amplitude($path) "IF of path $path"
+        if {$amplitude($path) < 1e-6} {
+            error "IF of path $path is below 1 uV: [format %.3g $amplitude($path)] V"
+        }
     }
     set error [measure::quadrature_error $phase(q) $phase(i)]
     set ratio [expr {$amplitude(i) / $amplitude(q)}]

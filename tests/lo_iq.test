@@ -78,4 +78,73 @@ test lo_iq-3.4 {an envelope that never settles fails} -body {
     lo_iq::settled_from {1e-9 0.1 2e-9 0.95 3e-9 0.5} 0.9
 } -returnCodes error -match glob -result {*never stays*}
 
+# Settled quad gates and clock: I and Q with their own differential
+# amplitudes, Q 90 degrees behind, and a trapezoid clock at twice the LO that
+# is high for the share duty of its period, with 25 ps edges
+proc gate_table {amplitude_i amplitude_q {duty 0.5}} {
+    set pi [expr {acos(-1.0)}]
+    set w [expr {2 * $pi * 2.37e9}]
+    set period [expr {1.0 / 4.74e9}]
+    set edge 25e-12
+    set table [dict create time {}]
+    foreach name {v(xmix.xmixi.glp) v(xmix.xmixi.gln) v(xmix.xmixq.glp) v(xmix.xmixq.gln)
+        v(xmix.xdiv.ckp) v(xmix.xdiv.ckn)} {
+        dict set table $name {}
+    }
+    for {set n 0} {$n <= 5000} {incr n} {
+        set t [expr {$n * 4e-12}]
+        set side_i [expr {$amplitude_i * cos($w * $t)}]
+        set side_q [expr {$amplitude_q * cos($w * $t - $pi / 2)}]
+
+        # Clock: rises through zero at the period's start, falls at duty
+        set phase [expr {fmod($t, $period)}]
+        set high [expr {$duty * $period}]
+        if {$phase < $edge / 2} {
+            set clock [expr {0.3 * $phase / ($edge / 2)}]
+        } elseif {$phase < $high - $edge / 2} {
+            set clock 0.3
+        } elseif {$phase < $high + $edge / 2} {
+            set clock [expr {0.3 - 0.6 * ($phase - $high + $edge / 2) / $edge}]
+        } elseif {$phase < $period - $edge / 2} {
+            set clock -0.3
+        } else {
+            set clock [expr {-0.3 + 0.3 * ($phase - $period + $edge / 2) / ($edge / 2)}]
+        }
+        dict lappend table time $t
+        dict lappend table v(xmix.xmixi.glp) [expr {0.8 + $side_i / 2}]
+        dict lappend table v(xmix.xmixi.gln) [expr {0.8 - $side_i / 2}]
+        dict lappend table v(xmix.xmixq.glp) [expr {0.8 + $side_q / 2}]
+        dict lappend table v(xmix.xmixq.gln) [expr {0.8 - $side_q / 2}]
+        dict lappend table v(xmix.xdiv.ckp) [expr {0.6 + $clock / 2}]
+        dict lappend table v(xmix.xdiv.ckn) [expr {0.6 - $clock / 2}]
+    }
+    return $table
+}
+
+test lo_iq-4.1 {slope at the crossing of a 0.5 V differential LO is 2 pi f times 0.5 V} -body {
+    # 7.446 V/ns, read on 4 ps segments
+    set slope [dict get [lo_iq::figures [gate_table 0.5 0.5] 20e-9] lo_slope_v_per_ns]
+    expr {abs($slope - 7.446) < 0.02}
+} -result 1
+
+test lo_iq-4.2 {the lesser slope is the pair's, on either path} -body {
+    list [format %.2f [dict get [lo_iq::figures [gate_table 0.5 0.25] 20e-9] lo_slope_v_per_ns]] \
+        [format %.2f [dict get [lo_iq::figures [gate_table 0.25 0.5] 20e-9] lo_slope_v_per_ns]]
+} -result {3.72 3.72}
+
+test lo_iq-4.3 {a clock high for 51% of its period errs by +1%, one high for 49% by -1%} -body {
+    list [format %.3f [lo_iq::clock_duty [gate_table 0.5 0.5 0.51] 20e-9]] \
+        [format %.3f [lo_iq::clock_duty [gate_table 0.5 0.5 0.49] 20e-9]]
+} -result {1.000 -1.000}
+
+test lo_iq-4.4 {a table without the clock fails} -body {
+    lo_iq::clock_duty [dict remove [gate_table 0.5 0.5] v(xmix.xdiv.ckn)] 20e-9
+} -returnCodes error -match glob -result {*xdiv.ckn*}
+
+test lo_iq-4.5 {a clock that never crosses zero fails} -body {
+    set table [gate_table 0.5 0.5]
+    dict set table v(xmix.xdiv.ckn) [lrepeat [llength [dict get $table time]] -1.0]
+    lo_iq::clock_duty $table 20e-9
+} -returnCodes error -match glob -result {*no whole period*}
+
 cleanupTests
