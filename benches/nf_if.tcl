@@ -30,14 +30,28 @@ proc nf_if::matches {instance patterns} {
     return 0
 }
 
-proc nf_if::group {instance} {
-    variable groups
-    dict for {name patterns} $groups {
+# Name of the first entry of a table of name and patterns that an instance matches
+proc nf_if::classify {instance table} {
+    dict for {name patterns} $table {
         if {[matches $instance $patterns]} {
             return $name
         }
     }
     error "noise generator of $instance belongs to no group"
+}
+
+proc nf_if::group {instance} {
+    variable groups
+    return [classify $instance $groups]
+}
+
+# Adds value to the entry name of a dict held by the caller, from zero
+proc nf_if::accumulate {dict_name name value} {
+    upvar 1 $dict_name table
+    if {[dict exists $table $name]} {
+        set value [expr {$value + [dict get $table $name]}]
+    }
+    dict set table $name $value
 }
 
 # Instance of a generator vector, e.g. onoise_n.xfe.xcore.xmix.xmqa.nsg13_lv_nmos_idid
@@ -152,11 +166,7 @@ proc nf_if::bands {rf off_rf off_if gain} {
             direct $off_if 30e6 1.0 $gain] {
         set referred [dict get $result $band]
         dict for {instance power} [powers_at $spectrum $frequency] {
-            set value [expr {$sign * $power / $scale ** 2}]
-            if {[dict exists $referred $instance]} {
-                set value [expr {$value + [dict get $referred $instance]}]
-            }
-            dict set referred $instance $value
+            accumulate referred $instance [expr {$sign * $power / $scale ** 2}]
         }
         dict set result $band $referred
     }
@@ -172,10 +182,7 @@ proc nf_if::state_noise {rf off_rf off_if gain} {
     set referred [dict create]
     foreach band {signal image direct} {
         dict for {instance power} [dict get $bands $band] {
-            if {[dict exists $referred $instance]} {
-                set power [expr {$power + [dict get $referred $instance]}]
-            }
-            dict set referred $instance $power
+            accumulate referred $instance $power
         }
     }
 
@@ -216,12 +223,7 @@ proc nf_if::estimate {folder {gain ""}} {
             dict set result $key [expr {[dict get $result $key] + [dict get $noise $key] / 2.0}]
         }
         dict for {instance power} [dict get $noise referred] {
-            set name [group $instance]
-            set share [expr {$power / [dict get $noise added] / 2.0}]
-            if {[dict exists $shares $name]} {
-                set share [expr {$share + [dict get $shares $name]}]
-            }
-            dict set shares $name $share
+            accumulate shares [group $instance] [expr {$power / [dict get $noise added] / 2.0}]
         }
     }
     dict set result shares $shares

@@ -31,23 +31,14 @@ namespace eval nf_if_iq {
     variable window {5e-9 1}
 }
 
-proc nf_if_iq::classify {instance table} {
-    dict for {name patterns} $table {
-        if {[nf_if::matches $instance $patterns]} {
-            return $name
-        }
-    }
-    error "noise generator of $instance belongs to no group"
-}
-
 proc nf_if_iq::role {instance} {
     variable roles
-    return [classify $instance $roles]
+    return [nf_if::classify $instance $roles]
 }
 
 proc nf_if_iq::group {instance} {
     variable groups
-    return [classify $instance $groups]
+    return [nf_if::classify $instance $groups]
 }
 
 # Both paths' conversion gains from the source EMF to the IF, and the phase of
@@ -212,11 +203,7 @@ proc nf_if_iq::estimate {folder} {
             set role [role $instance]
             set share [expr {$power / [dict get $combined added] / [llength $states]}]
             foreach name [list $role [group $instance]] {
-                if {[dict exists $shares $name]} {
-                    dict set shares $name [expr {[dict get $shares $name] + $share}]
-                } else {
-                    dict set shares $name $share
-                }
+                nf_if::accumulate shares $name $share
             }
         }
     }
