@@ -844,3 +844,191 @@ Changes from the plan
      - It halves a bench that runs 12 samples. At tt the offset read 0.158 mV both ways and the
        drift between windows 0.33 uV against 0.13 uV.
      - offset (signoff sim, tt, one sample each way)
+
+IF quadrature under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The quad gates' phase (iq_quadrature_mismatch) leaves out the mixers and the IF, so the pair's IF
+phase error under mismatch has a bench of its own, ``if_iq``. It runs the bias, both mixers with
+the divider and the two IF buffers, without the LNA and the coils, which are common to both paths.
+lna_out is driven by a Norton source with the LNA's output impedance (266 ohm in parallel with
+9.4 nH) carrying a wanted tone at 2.40 GHz. The run starts from the operating point with the
+divider's latch set, and I and Q are compared over one IF period from 15 ns. A second window from
+11 ns moves the phase by 0.12 degrees at tt and 0.16 degrees at cold. One run takes about 14 s
+with every leaf on its schematic and about 40 s with the drawn leaves extracted, so 12 samples at
+tt and cold cost about 16 CPU-minutes. The image rejection comes from the same run's gain and
+phase errors, as for ideal combining.
+
+Before the LO chain was reworked (first buffers, 25 fF estimated LO lines), ``signoff sim
+signoff/iwafe.toml if_iq --corner tt,cold --samples 12`` gave these IF phase errors, in degrees:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Corner
+     - Samples 1 to 12
+   * - tt
+     - 2.39, 1.58, 2.13, 2.96, 0.80, 1.97, 0.88, 3.75, 2.69, 1.27, 0.89, 2.87
+   * - cold
+     - 3.05, 1.99, 2.74, 3.29, 1.09, 1.55, 0.54, 4.34, 2.89, 1.71, 1.19, 3.14
+
+Five of the 24 samples miss the bound of 3 degrees. The image rejection ran from 28.4 dB (cold,
+sample 8) to 39.4 dB.
+
+Shares of the IF phase error
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``make shares`` runs the same bench for each sample with the mismatch of every device, of none,
+and of each group of devices alone (the other devices get mm_ok=0, the bias cell stays nominal).
+A masked device draws no number, so the groups' draws differ from the whole run's, and only their
+sigmas add in squares. The run below is on the first LO chain (12 samples, schematic leaves,
+doc/data/shares.csv):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Group
+     - tt mean (deg)
+     - tt sigma (deg)
+     - cold mean (deg)
+     - cold sigma (deg)
+   * - none, the fixed part
+     - -0.076
+     - 0
+     - 0.020
+     - 0
+   * - clock inputs and the divider's bias
+     - -0.083
+     - 0.004
+     - 0.016
+     - 0.005
+   * - latches
+     - -0.30
+     - 0.55
+     - -0.36
+     - 0.91
+   * - LO buffers and their bias
+     - 0.41
+     - 1.61
+     - 0.59
+     - 1.80
+   * - quads, their sinks and LO coupling
+     - -0.15
+     - 0.12
+     - -0.03
+     - 0.12
+   * - mixer input stages (M5, M1m, M2m, Cc, Cm, Rm, Rpa, Rpb)
+     - 0.17
+     - 1.00
+     - 0.29
+     - 1.16
+   * - IF loads and followers
+     - -0.07
+     - 0.04
+     - 0.02
+     - 0.06
+   * - groups in root-sum-square
+     -
+     - 1.98
+     -
+     - 2.33
+   * - every device
+     - 0.00
+     - 1.95
+     - 0.11
+     - 2.24
+
+The groups add up to the whole within 5%, so the error is the sum of independent terms. The
+fixed part (the clock's duty error and the systematic skew) is under 0.1 degrees. The LO buffers
+carry two thirds of the variance and the mixer input stages a quarter. With a sine-like LO of
+0.4 V at the quad gates, an offset or a gain difference between the I and Q buffers moves the
+crossing in time, and a latch's offset does the same less strongly through the buffers. The
+clock's own devices, the quads and the IF add almost nothing. The next chain must therefore
+steepen the LO at the quad gates or drop the buffers, and the input stages come next.
+
+Three candidates for the second LO chain
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Three chains were built on the schematic divider and mixers, each with 40 fF of estimated line on
+every LO output, and measured with ``signoff sim signoff/iwafe.toml BENCH --schematic`` (lo_iq,
+margins_iq, startup_iq and conv_iq at the four corners, lo_iq with 12 samples at slow and cold,
+if_iq with 12 samples at cold). The buffers of the first chain are the reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - First chain (buffers)
+     - Latches drive the quads
+     - Buffers with rppd replica tails
+     - CMOS drivers
+   * - LO at the quad gates, tt / slow / cold / fast (V)
+     - 0.557 / 0.41 / 0.406 / 0.63
+     - 0.486 / 0.447 / 0.421 / 0.516
+     - 0.570 / 0.469 / 0.500 / 0.630
+     - 0.964 / 0.695 / 0.757 / 1.104
+   * - Slope at the crossing, tt / slow / cold / fast (V/ns)
+     - 10.8 / - / 6.85 / -
+     - 10.4 / 9.45 / 8.21 / 10.8
+     - 10.6 / 7.97 / 8.17 / 12.7
+     - 20.5 / 11.3 / 12.2 / 33.1
+   * - Divider and drivers, tt / slow / cold / fast (mA)
+     - 4.30 / 3.43 / 2.95 / 5.09
+     - 3.14 / 2.99 / 2.65 / 3.27
+     - 3.62 / 3.22 / 2.90 / 4.02
+     - 3.14 / 2.43 / 2.36 / 3.56
+   * - Bias-set part, spread from tt (slow / cold / fast)
+     - not bias-set
+     - -3.5% / -14.5% / +6.8%
+     - tails -4.6% / -13.1% / +9.4%, latches -19% / -30% / +22%
+     - -17.9% / -27.9% / +20.9%
+   * - Pair at tt (mW)
+     - 14.72
+     - 13.18
+     - 13.88
+     - 13.35
+   * - Gate phase, most of 12 samples, slow / cold (deg)
+     - 2.25 (both)
+     - 1.29 / 2.51
+     - 1.35 / 2.18
+     - 2.26 / 4.60
+   * - IF phase, most of 12 samples at cold (deg)
+     - 4.34
+     - 3.71
+     - 4.34
+     - 3.53
+   * - Least saturation margin (V)
+     - 0.074 (Mpm, cold)
+     - -0.270 (clock devices and their replica, cold)
+     - 0.058 (buffer tails, slow)
+     - 0.074 (Mpm, cold)
+   * - Start-up, tt / slow / cold / fast (ns)
+     - 48.8 / 60.6 / 67.8 / 40.4
+     - 75.4 / none / none / 57.2
+     - 56.4 / 66.9 / 72.8 / 47.5
+     - 50.1 / 62.7 / 68.6 / 42.0
+
+The first chain's tt and cold figures come from the short bench with the 40 fF lines. Its slow and
+fast LO come from the earlier conv_iq runs with 25 fF lines, its slow and fast currents from the
+plan's review, and its IF figure from the 12 samples above. The clock's duty error is under
+0.025% in every candidate.
+
+The latches cannot drive the quads at 1.08 V. Their low level stops near 0.41 V at cold, since
+the tail node under the data pair averages only 0.12 to 0.15 V while running, and the clock
+devices sit in triode at the crossing at tt, slow and cold. More load or more current did not
+move it within 3.2 mA, and the divider did not start at slow. This confirms the plan's reviewer.
+
+The rppd replica holds I times R in the buffers, and the LO reached 0.45 V at every corner, but
+only at 3.62 mA. The latches, whose current follows their clock devices' thresholds and the
+supply, set the swing that the buffers can switch, and they are also where most of the IF error
+now came from.
+
+The CMOS drivers give a near-square LO of 0.69 to 1.10 V with twice the slope, at 3.14 mA and
+13.35 mW at tt. Each LO line has its own chain: a first stage whose gates are AC-coupled to one
+latch output and held at replica voltages, so its current comes from the bias and not from its
+own thresholds, then a restoring inverter and a driver into the line and a 0.15 pF coupling cap.
+Its remaining misses were the gate phase under mismatch at cold, the IF phase at cold and the
+spread of the bias-set current. It was chosen and worked on, as below.

@@ -238,3 +238,55 @@ The first short bench ran the supply ramp and the quadrature in one 90 ns transi
 the planted fault at four corners again, which came to about 53 CPU-minutes. The quadrature,
 mismatch and fault now run on the same circuit from its operating point, 20 ns a run, and the
 supply ramp runs once a corner for div_startup (startup_iq).
+
+## Latches driving the quads at 1.08 V
+
+The second LO chain was first tried with no buffers: two CML latches of about 1.6 mA each with
+660 ohm loads, 0.6 pF coupling to the quad gates and their currents copied from vsf. At cold the
+latch's low level stops near 0.41 V, since the tail node under the data pair averages 0.12 to
+0.15 V while running and 0.02 V at the crossing, and the clock devices are in triode (-0.27 V of
+margin at cold). The LO was 0.421 V at cold and 0.447 V at slow, and the divider did not start at
+slow in startup_iq. Wider clock devices, a cascoded reference and 760 ohm loads did not lift the
+low level within 3.2 mA (760 ohm gave 0.38 V at cold). The candidate was dropped (branch figures in
+the design review, Three candidates for the second LO chain).
+
+## Buffer tails from an rppd replica
+
+With the first buffers and a tail reference split into a fixed part and a part from an rppd
+replica, the tails held I times R, and the LO at the quad gates reached 0.463 V at slow, but only
+at 3.62 mA at tt against 3.2 mA. A first replica (vsf less a Vgs, across 6 kohm) lowered the tail
+current at cold by 29%, and separate I and Q replicas gave 4.9 degrees of gate phase at cold. At
+3.2 mA the slow LO fell to about 0.436 V, because the latches, whose current follows their clock
+devices and the supply, set the swing the buffers can switch. The candidate was not chosen.
+
+## CMOS LO chain with two inversions
+
+The first CMOS chain had an AC-coupled first stage and a driver on each LO line, with 54 fF of
+coupling to the quad gates. The latches swing only about 0.19 V a side at slow, so the first
+stage's output ratioed between its devices (0.04 to 0.86 V) and the driver was slew-limited: the
+LO was 0.286 V at slow and 0.339 V at cold. Doubling the devices lifted the nominal LO to 0.51 V at
+slow, but under mismatch it fell to 0.36 V and the gate phase reached 5.5 degrees at cold, since an
+amplitude set by slew follows every device's offset. A restoring inverter between the two stages
+gives full levels, and 0.15 pF coupling gives the gates two thirds of the driver's swing.
+
+## Mixer input mirror at 0.26 um
+
+The shares of the IF phase error put a quarter of its variance in the mixer input stages, and a
+run with only M1m and M2m mismatched gave 1.69 degrees of sigma at cold (12 samples, first LO chain,
+schematic leaves), against 0.05 degrees for M5 and 0.02 for Cc, Cm, Rm, Rpa and Rpb. At 0.13 um
+the 2 nm length mismatch moves the threshold through the short-channel roll-off, so the length
+helps more than the area. The pair's M1m and M2m take their current from vmir, set by a replica at
+0.13 um in the bias cell, so a longer device at the same width carries a different current:
+
+| M1m and M2m | mirror sigma at cold (deg) | gain tt / slow (dB) | pair at tt (mW) |
+|---|---|---|---|
+| 35/0.13 um (the design) | 1.69 | 19.2 / 15.8 | 14.72 |
+| 54/0.2 um | 0.93 | not run | not run |
+| 29/0.26 um | 0.26 | 19.17 / 15.30 | 15.65 |
+| 16/0.26 um | 0.59 | 17.95 / 13.83 | 14.73 |
+
+At 16 um the current is back where it was, but at four times the overdrive the mirror's gm halves
+and the gain at slow misses 14 dB. At 29 um the gain holds and the pair draws 0.93 mW more, which
+the 13.5 mW budget at tt does not leave. The input stage stays at 35/0.13 um. The mirror sigmas
+come from a copy of the shares bench with the mirror's mismatch alone, and the gain and power from
+`signoff sim signoff/iwafe.toml conv_iq --corner slow,tt --schematic`, all on the first LO chain.
