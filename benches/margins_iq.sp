@@ -50,7 +50,6 @@ let mref_margin_v = @n.xsat_mref.xm.nsg13_lv_nmos[vds] - @n.xsat_mref.xm.nsg13_l
 let mbb_margin_v = @n.xsat_mbb.xm.nsg13_lv_nmos[vds] - @n.xsat_mbb.xm.nsg13_lv_nmos[vdss]
 let mpc_margin_v = abs(@n.xsat_mpc.xm.nsg13_lv_pmos[vds]) - abs(@n.xsat_mpc.xm.nsg13_lv_pmos[vdss])
 let mpi_margin_v = abs(@n.xsat_mpi.xm.nsg13_lv_pmos[vds]) - abs(@n.xsat_mpi.xm.nsg13_lv_pmos[vdss])
-let mpqd_margin_v = abs(@n.xsat_mpqd.xm.nsg13_lv_pmos[vds]) - abs(@n.xsat_mpqd.xm.nsg13_lv_pmos[vdss])
 let mtm_margin_v = @n.xsat_mtm.xm.nsg13_lv_nmos[vds] - @n.xsat_mtm.xm.nsg13_lv_nmos[vdss]
 let mhm_margin_v = @n.xsat_mhm.xm.nsg13_lv_nmos[vds] - @n.xsat_mhm.xm.nsg13_lv_nmos[vdss]
 let mts_margin_v = @n.xsat_mts.xm.nsg13_lv_nmos[vds] - @n.xsat_mts.xm.nsg13_lv_nmos[vdss]
@@ -59,12 +58,6 @@ let md1_margin_v = @n.xsat_md1.xm.nsg13_lv_nmos[vds] - @n.xsat_md1.xm.nsg13_lv_n
 let md2_margin_v = @n.xsat_md2.xm.nsg13_lv_nmos[vds] - @n.xsat_md2.xm.nsg13_lv_nmos[vdss]
 let sd1_margin_v = @n.xsat_sd1.xm.nsg13_lv_nmos[vds] - @n.xsat_sd1.xm.nsg13_lv_nmos[vdss]
 let sd2_margin_v = @n.xsat_sd2.xm.nsg13_lv_nmos[vds] - @n.xsat_sd2.xm.nsg13_lv_nmos[vdss]
-let bi1_margin_v = @n.xsat_bi1.xm.nsg13_lv_nmos[vds] - @n.xsat_bi1.xm.nsg13_lv_nmos[vdss]
-let bi2_margin_v = @n.xsat_bi2.xm.nsg13_lv_nmos[vds] - @n.xsat_bi2.xm.nsg13_lv_nmos[vdss]
-let bq1_margin_v = @n.xsat_bq1.xm.nsg13_lv_nmos[vds] - @n.xsat_bq1.xm.nsg13_lv_nmos[vdss]
-let bq2_margin_v = @n.xsat_bq2.xm.nsg13_lv_nmos[vds] - @n.xsat_bq2.xm.nsg13_lv_nmos[vdss]
-let bit_margin_v = @n.xsat_bit.xm.nsg13_lv_nmos[vds] - @n.xsat_bit.xm.nsg13_lv_nmos[vdss]
-let bqt_margin_v = @n.xsat_bqt.xm.nsg13_lv_nmos[vds] - @n.xsat_bqt.xm.nsg13_lv_nmos[vdss]
 * benches/margins.tcl takes the least of these from margins.txt
 shell rm -f margins.txt
 print m1_margin_v m2_margin_v m5i_margin_v m1mi_margin_v m2mi_margin_v mq1i_margin_v mq2i_margin_v mq3i_margin_v >> margins.txt
@@ -72,12 +65,20 @@ print mq4i_margin_v mqai_margin_v mqbi_margin_v m5q_margin_v m1mq_margin_v m2mq_
 print mq3q_margin_v mq4q_margin_v mqaq_margin_v mqbq_margin_v mspi_margin_v msni_margin_v mkpi_margin_v mkni_margin_v >> margins.txt
 print mspq_margin_v msnq_margin_v mkpq_margin_v mknq_margin_v mn1_margin_v mn2_margin_v mnl_margin_v mp0_margin_v >> margins.txt
 print mpm_margin_v mpmc_margin_v mps_margin_v mpsc_margin_v mpq_margin_v mpg_margin_v mpv_margin_v mref_margin_v >> margins.txt
-print mbb_margin_v mpc_margin_v mpi_margin_v mpqd_margin_v mtm_margin_v mhm_margin_v mts_margin_v mhs_margin_v >> margins.txt
-print md1_margin_v md2_margin_v sd1_margin_v sd2_margin_v bi1_margin_v bi2_margin_v bq1_margin_v bq2_margin_v >> margins.txt
-print bit_margin_v bqt_margin_v >> margins.txt
-let vbb_below_vdd_v = v(vdd) - v(xfe.xcore.xmix.xdiv.vbb)
+print mbb_margin_v mpc_margin_v mpi_margin_v mtm_margin_v mhm_margin_v mts_margin_v mhs_margin_v >> margins.txt
+print md1_margin_v md2_margin_v sd1_margin_v sd2_margin_v >> margins.txt
+* Divider current set from the bias at the crossing: its replicas, the clock devices and the LO
+* drivers' first stages. The CMOS stages after them draw C V f and are left out.
+let div_replica_a = @n.xsat_mref.xm.nsg13_lv_nmos[ids] + @n.xsat_mbb.xm.nsg13_lv_nmos[ids] + abs(@n.xsat_mpc.xm.nsg13_lv_pmos[ids]) + abs(@n.xsat_mpi.xm.nsg13_lv_pmos[ids])
+let div_clock_a = @n.xsat_mtm.xm.nsg13_lv_nmos[ids] + @n.xsat_mhm.xm.nsg13_lv_nmos[ids] + @n.xsat_mts.xm.nsg13_lv_nmos[ids] + @n.xsat_mhs.xm.nsg13_lv_nmos[ids]
+let div_first_a = @n.xsat_mfnip.xm.nsg13_lv_nmos[ids] + @n.xsat_mfnin.xm.nsg13_lv_nmos[ids] + @n.xsat_mfnqp.xm.nsg13_lv_nmos[ids] + @n.xsat_mfnqn.xm.nsg13_lv_nmos[ids]
+let div_replica_ma = div_replica_a * 1000
+let div_clock_ma = div_clock_a * 1000
+let div_first_ma = div_first_a * 1000
+let div_bias_ma = div_replica_ma + div_clock_ma + div_first_ma
 let latch_common_v = v(xfe.xcore.xmix.xdiv.mp)
-let buffer_tail_v = v(xfe.xcore.xmix.xdiv.bi)
-print vbb_below_vdd_v latch_common_v buffer_tail_v
+let driver_nmos_bias_v = v(xfe.xcore.xmix.xdiv.vbn)
+let driver_pmos_bias_below_vdd_v = v(vdd) - v(xfe.xcore.xmix.xdiv.vbp)
+print div_bias_ma div_replica_ma div_clock_ma div_first_ma latch_common_v driver_nmos_bias_v driver_pmos_bias_below_vdd_v
 .endc
 .end

@@ -53,13 +53,11 @@ xsat_mpq xfe.xcore.vq xfe.xcore.xbias.pb vdd vdd psat w=60u l=1u ng=12
 xsat_mpg xfe.xcore.xbias.rg xfe.xcore.xbias.pb vdd vdd psat w=100u l=1u ng=20
 xsat_mpv xfe.xcore.vcg xfe.xcore.xbias.pb vdd vdd psat w=60u l=1u ng=12
 
-* Divider: its reference, the clock devices, the latch pairs at the crossing, the buffer pairs
-* and their tails
+* Divider: its reference and replicas, the clock devices and the latch pairs at the crossing
 xsat_mref xfe.xcore.xmix.xdiv.pref xfe.xcore.xmix.xdiv.vsfl 0 0 nsat w=5u l=0.5u ng=1
-xsat_mbb xfe.xcore.xmix.xdiv.vbb xfe.xcore.xmix.xdiv.vsfl 0 0 nsat w=2.5u l=0.5u ng=1
+xsat_mbb xfe.xcore.xmix.xdiv.vbp xfe.xcore.xmix.xdiv.vsfl 0 0 nsat w=2.5u l=0.5u ng=1
 xsat_mpc xfe.xcore.xmix.xdiv.vck xfe.xcore.xmix.xdiv.pref vdd vdd psat w=4u l=0.5u ng=1
-xsat_mpi xfe.xcore.xmix.xdiv.vti xfe.xcore.xmix.xdiv.pref vdd vdd psat w=4u l=0.5u ng=1
-xsat_mpqd xfe.xcore.xmix.xdiv.vtq xfe.xcore.xmix.xdiv.pref vdd vdd psat w=4u l=0.5u ng=1
+xsat_mpi xfe.xcore.xmix.xdiv.vbn xfe.xcore.xmix.xdiv.pref vdd vdd psat w=4u l=0.5u ng=1
 xsat_mtm xfe.xcore.xmix.xdiv.tm xfe.xcore.xmix.xdiv.ckp 0 0 nsat w=24u l=0.13u ng=8
 xsat_mhm xfe.xcore.xmix.xdiv.hm xfe.xcore.xmix.xdiv.ckn 0 0 nsat w=15u l=0.13u ng=5
 xsat_mts xfe.xcore.xmix.xdiv.ts xfe.xcore.xmix.xdiv.ckn 0 0 nsat w=24u l=0.13u ng=8
@@ -68,9 +66,10 @@ xsat_md1 xfe.xcore.xmix.xdiv.mp xfe.xcore.xmix.xdiv.sp xfe.xcore.xmix.xdiv.tm 0 
 xsat_md2 xfe.xcore.xmix.xdiv.mn xfe.xcore.xmix.xdiv.sn xfe.xcore.xmix.xdiv.tm 0 nsat w=6u l=0.13u ng=2
 xsat_sd1 xfe.xcore.xmix.xdiv.sn xfe.xcore.xmix.xdiv.mp xfe.xcore.xmix.xdiv.ts 0 nsat w=6u l=0.13u ng=2
 xsat_sd2 xfe.xcore.xmix.xdiv.sp xfe.xcore.xmix.xdiv.mn xfe.xcore.xmix.xdiv.ts 0 nsat w=6u l=0.13u ng=2
-xsat_bi1 xfe.xcore.xmix.lin xfe.xcore.xmix.xdiv.gip xfe.xcore.xmix.xdiv.bi 0 nsat w=20u l=0.13u ng=5
-xsat_bi2 xfe.xcore.xmix.lip xfe.xcore.xmix.xdiv.gin xfe.xcore.xmix.xdiv.bi 0 nsat w=20u l=0.13u ng=5
-xsat_bq1 xfe.xcore.xmix.lqn xfe.xcore.xmix.xdiv.gqp xfe.xcore.xmix.xdiv.bq 0 nsat w=20u l=0.13u ng=5
-xsat_bq2 xfe.xcore.xmix.lqp xfe.xcore.xmix.xdiv.gqn xfe.xcore.xmix.xdiv.bq 0 nsat w=20u l=0.13u ng=5
-xsat_bit xfe.xcore.xmix.xdiv.bi xfe.xcore.xmix.xdiv.vti 0 0 nsat w=162u l=0.26u ng=54
-xsat_bqt xfe.xcore.xmix.xdiv.bq xfe.xcore.xmix.xdiv.vtq 0 0 nsat w=162u l=0.26u ng=54
+
+* The LO drivers' first stages switch and need no margin. Their copies give the current they
+* carry from the bias at the crossing.
+xsat_mfnip xfe.xcore.xmix.xdiv.fo_ip xfe.xcore.xmix.xdiv.gn_ip 0 0 nsat w=2u l=0.13u ng=1
+xsat_mfnin xfe.xcore.xmix.xdiv.fo_in xfe.xcore.xmix.xdiv.gn_in 0 0 nsat w=2u l=0.13u ng=1
+xsat_mfnqp xfe.xcore.xmix.xdiv.fo_qp xfe.xcore.xmix.xdiv.gn_qp 0 0 nsat w=2u l=0.13u ng=1
+xsat_mfnqn xfe.xcore.xmix.xdiv.fo_qn xfe.xcore.xmix.xdiv.gn_qn 0 0 nsat w=2u l=0.13u ng=1

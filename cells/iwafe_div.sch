@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {iwafe_div: divide-by-two for the I/Q pair, CML latches with clock-device tails, one CML buffer a phase} -200 -1120 0 0 0.5 0.5 {}
+T {iwafe_div: divide-by-two for the I/Q pair, CML latches with clock-device tails, CMOS LO drivers} -200 -1120 0 0 0.5 0.5 {}
 
 C {iopin.sym} -200 -1040 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -200 -1000 0 1 {name=p2 lab=vss}
 C {ipin.sym} 1300 -330 0 0 {name=p3 lab=lo2p}
 C {ipin.sym} 1300 -130 0 0 {name=p4 lab=lo2n}
-C {opin.sym} 3740 -640 0 0 {name=p5 lab=lip}
-C {opin.sym} 3540 -640 0 1 {name=p6 lab=lin}
-C {opin.sym} 3740 -140 0 0 {name=p7 lab=lqp}
-C {opin.sym} 3540 -140 0 1 {name=p8 lab=lqn}
+C {opin.sym} 4900 -910 0 0 {name=p5 lab=lip}
+C {opin.sym} 4900 -510 0 0 {name=p6 lab=lin}
+C {opin.sym} 4900 -110 0 0 {name=p7 lab=lqp}
+C {opin.sym} 4900 290 0 0 {name=p8 lab=lqn}
 C {ipin.sym} -200 0 0 0 {name=p9 lab=vsf}
 
 T {bias from vsf} -180 -180 0 0 0.3 0.3 {}
@@ -48,10 +48,8 @@ N 160 -960 200 -960 {lab=pref}
 N 200 -960 200 -900 {lab=pref}
 N 200 -960 380 -960 {lab=pref}
 N 380 -960 580 -960 {lab=pref}
-N 580 -960 780 -960 {lab=pref}
 N 380 -960 380 -900 {lab=pref}
 N 580 -960 580 -900 {lab=pref}
-N 780 -960 780 -900 {lab=pref}
 C {lab_wire.sym} 290 -960 0 0 {name=l7 sig_type=std_logic lab=pref}
 
 T {clock replica} 330 -1060 0 0 0.2 0.2 {}
@@ -75,65 +73,51 @@ T {25 uA into one 3 um finger
 of the clock devices, so each
 carries 0.2 mA at the crossing} 300 -600 0 0 0.2 0.2 {}
 
-T {buffer tail replicas} 540 -1060 0 0 0.2 0.2 {}
+T {converter tail replica} 540 -1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -900 0 0 {name=Mpi l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -930 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -900 0 1 {name=l15 sig_type=std_logic lab=vdd}
-N 620 -870 620 -760 {lab=vti}
-N 620 -760 620 -700 {lab=vti}
-N 560 -760 620 -760 {lab=vti}
-N 560 -760 560 -670 {lab=vti}
-N 560 -670 580 -670 {lab=vti}
-N 620 -760 680 -760 {lab=vti}
-N 680 -760 680 -730 {lab=vti}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -670 0 0 {name=Mri l=0.26u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 620 -870 620 -760 {lab=vbn}
+N 620 -760 620 -700 {lab=vbn}
+N 560 -760 620 -760 {lab=vbn}
+N 560 -760 560 -670 {lab=vbn}
+N 560 -670 580 -670 {lab=vbn}
+N 620 -760 680 -760 {lab=vbn}
+N 680 -760 680 -730 {lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -670 0 0 {name=Mrn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -640 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -670 0 1 {name=l17 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 680 -700 0 0 {name=Cti w=10u l=10u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 680 -670 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 680 -760 0 1 {name=l19 sig_type=std_logic lab=vti}
+C {lab_pin.sym} 680 -760 0 1 {name=l19 sig_type=std_logic lab=vbn}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -900 0 0 {name=Mpq l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -930 0 0 {name=l20 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 -900 0 1 {name=l21 sig_type=std_logic lab=vdd}
-N 820 -870 820 -760 {lab=vtq}
-N 820 -760 820 -700 {lab=vtq}
-N 760 -760 820 -760 {lab=vtq}
-N 760 -760 760 -670 {lab=vtq}
-N 760 -670 780 -670 {lab=vtq}
-N 820 -760 880 -760 {lab=vtq}
-N 880 -760 880 -730 {lab=vtq}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -670 0 0 {name=Mrq l=0.26u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -640 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 -670 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 880 -700 0 0 {name=Ctq w=10u l=10u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 880 -670 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 880 -760 0 1 {name=l25 sig_type=std_logic lab=vtq}
-T {25 uA into one finger of
-a 54-finger tail, 1.35 mA each;
-their own replicas, so the
-tails need no degeneration} 540 -600 0 0 0.2 0.2 {}
+T {25 uA into a 1 um diode, the NMOS of
+the first stages sits at 50 uA
+at the latch crossing} 540 -600 0 0 0.2 0.2 {}
 
-T {buffer gate bias} 960 -320 0 0 0.2 0.2 {}
+T {PMOS gate replica} 960 -320 0 0 0.2 0.2 {}
 N 100 0 100 100 {lab=vsfl}
 N 100 100 1000 100 {lab=vsfl}
 N 1000 100 1000 0 {lab=vsfl}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 0 0 0 {name=Mbb l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 30 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 0 0 1 {name=l27 sig_type=std_logic lab=vss}
-N 1040 -30 1040 -90 {lab=vbb}
-N 1040 -90 1040 -120 {lab=vbb}
-N 1040 -90 1140 -90 {lab=vbb}
-N 1140 -90 1200 -90 {lab=vbb}
-C {sg13g2_pr/rppd.sym} 1040 -150 0 0 {name=Rbb w=0.5u l=9u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1040 -30 1040 -90 {lab=vbp}
+N 1040 -90 1040 -120 {lab=vbp}
+N 1040 -90 1140 -90 {lab=vbp}
+N 1140 -90 1200 -90 {lab=vbp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -150 0 0 {name=Mrp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 -120 0 0 {name=l199 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1040 -150 0 1 {name=l198 sig_type=std_logic lab=vdd}
+N 1000 -150 1000 -90 {lab=vbp}
+N 1000 -90 1040 -90 {lab=vbp}
 C {lab_pin.sym} 1040 -180 0 0 {name=l28 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 1140 -60 0 0 {name=Cbb w=18u l=18u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1140 -30 0 0 {name=l29 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1200 -90 0 1 {name=l30 sig_type=std_logic lab=vbb}
-T {25 uA through 4.7 kohm holds the
-buffer gates 0.12 V under vdd, so
-the buffer tails keep their margin
-at cold whatever the latch level} 1060 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 -90 0 1 {name=l30 sig_type=std_logic lab=vbp}
+T {25 uA into a 2 um diode, the PMOS of
+the first stages sits at 50 uA
+at the latch crossing} 1060 40 0 0 0.2 0.2 {}
 
 T {clock inputs} 1320 -460 0 0 0.3 0.3 {}
 N 1300 -330 1340 -330 {lab=lo2p}
@@ -275,190 +259,384 @@ C {lab_pin.sym} 2640 -270 0 0 {name=l70 sig_type=std_logic lab=ckn}
 T {the other clock phase,
 so the loop divides by two} 2760 -250 0 0 0.2 0.2 {}
 
-T {I buffer} 3440 -820 0 0 0.3 0.3 {}
-C {lab_pin.sym} 3400 -570 0 0 {name=l71 sig_type=std_logic lab=mp}
-C {sg13g2_pr/cap_cmim.sym} 3430 -570 3 0 {name=Cai1 w=12u l=12u model=cap_cmim spiceprefix=X m=1}
-N 3460 -570 3500 -570 {lab=gip}
-C {lab_wire.sym} 3480 -570 0 0 {name=l95 sig_type=std_logic lab=gip}
-N 3500 -570 3540 -570 {lab=gip}
-N 3500 -610 3500 -570 {lab=gip}
-C {sg13g2_pr/rppd.sym} 3500 -640 0 0 {name=Rai1 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3500 -670 0 0 {name=l72 sig_type=std_logic lab=vbb}
-C {lab_pin.sym} 3860 -570 0 1 {name=l73 sig_type=std_logic lab=mn}
-C {sg13g2_pr/cap_cmim.sym} 3830 -570 1 0 {name=Cai2 w=12u l=12u model=cap_cmim spiceprefix=X m=1}
-N 3800 -570 3780 -570 {lab=gin}
-C {lab_wire.sym} 3760 -570 0 0 {name=l96 sig_type=std_logic lab=gin}
-N 3780 -570 3740 -570 {lab=gin}
-N 3780 -610 3780 -570 {lab=gin}
-C {sg13g2_pr/rppd.sym} 3780 -640 0 0 {name=Rai2 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3780 -670 0 0 {name=l74 sig_type=std_logic lab=vbb}
-T {0.22 pF and 10 kohm to vbb, 2.2 ns:
-the buffer takes its own DC,
-and 0.9 of the latch swing} 3880 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3560 -570 0 0 {name=Bi1 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3580 -570 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3720 -570 0 1 {name=Bi2 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3700 -570 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {20 um, so the latch's
-0.4 V switches 1.35 mA} 3880 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3580 -700 0 0 {name=Rbi2 w=1u l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3580 -730 0 0 {name=l77 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 3700 -700 0 0 {name=Rbi1 w=1u l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3700 -730 0 0 {name=l78 sig_type=std_logic lab=vdd}
-T {520 ohm at 1.35 mA: the output pole
-near 3 GHz, above the LO, and 0.58 V
-between the quad gates at tt} 3400 -800 0 0 0.2 0.2 {}
-N 3580 -670 3580 -640 {lab=lin}
-N 3580 -640 3580 -600 {lab=lin}
-N 3580 -640 3540 -640 {lab=lin}
-N 3700 -670 3700 -640 {lab=lip}
-N 3700 -640 3700 -600 {lab=lip}
-N 3700 -640 3740 -640 {lab=lip}
-N 3580 -540 3580 -500 {lab=bi}
-N 3700 -540 3700 -500 {lab=bi}
-N 3580 -500 3640 -500 {lab=bi}
-N 3640 -500 3700 -500 {lab=bi}
-N 3640 -500 3640 -430 {lab=bi}
-C {lab_wire.sym} 3640 -470 0 0 {name=l79 sig_type=std_logic lab=bi}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3620 -400 0 0 {name=Bit l=0.26u w=162u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3640 -370 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3640 -400 0 1 {name=l81 sig_type=std_logic lab=vss}
-N 3580 -400 3600 -400 {lab=vti}
-C {lab_pin.sym} 3580 -400 0 0 {name=l82 sig_type=std_logic lab=vti}
-T {1.35 mA, 54 times
-its replica} 3680 -420 0 0 0.2 0.2 {}
+T {I driver, lip} 3940 -1080 0 0 0.3 0.3 {}
+C {lab_pin.sym} 3940 -910 0 0 {name=l201 sig_type=std_logic lab=mn}
+N 3940 -910 3960 -910 {lab=mn}
+N 3960 -910 3960 -970 {lab=mn}
+N 3960 -910 3960 -850 {lab=mn}
+N 3960 -970 3970 -970 {lab=mn}
+N 3960 -850 3970 -850 {lab=mn}
+C {sg13g2_pr/cap_cmim.sym} 4000 -970 3 0 {name=Cp_ip w=6u l=6u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 4000 -850 3 0 {name=Cn_ip w=6u l=6u model=cap_cmim spiceprefix=X m=1}
+N 4030 -970 4100 -970 {lab=gp_ip}
+N 4100 -970 4180 -970 {lab=gp_ip}
+N 4030 -850 4100 -850 {lab=gn_ip}
+N 4100 -850 4180 -850 {lab=gn_ip}
+C {sg13g2_pr/rppd.sym} 4100 -1000 0 0 {name=Rp_ip w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4100 -1030 0 0 {name=l202 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/rppd.sym} 4100 -820 0 0 {name=Rn_ip w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4100 -790 0 0 {name=l203 sig_type=std_logic lab=vbn}
+C {lab_wire.sym} 4150 -970 0 0 {name=l204 sig_type=std_logic lab=gp_ip}
+C {lab_wire.sym} 4150 -850 0 0 {name=l205 sig_type=std_logic lab=gn_ip}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -970 0 0 {name=Mfp_ip l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 -1000 0 0 {name=l206 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4220 -970 0 1 {name=l207 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -850 0 0 {name=Mfn_ip l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 -850 0 1 {name=l208 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4220 -820 0 0 {name=l209 sig_type=std_logic lab=vss}
+N 4220 -940 4220 -910 {lab=fo_ip}
+N 4220 -910 4220 -880 {lab=fo_ip}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -970 0 0 {name=Mmp_ip l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 -1000 0 0 {name=l210 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4520 -970 0 1 {name=l211 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -850 0 0 {name=Mmn_ip l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 -850 0 1 {name=l212 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4520 -820 0 0 {name=l213 sig_type=std_logic lab=vss}
+N 4520 -940 4520 -910 {lab=fm_ip}
+N 4520 -910 4520 -880 {lab=fm_ip}
+N 4480 -970 4480 -910 {lab=fo_ip}
+N 4480 -910 4480 -850 {lab=fo_ip}
+N 4220 -910 4350 -910 {lab=fo_ip}
+N 4350 -910 4480 -910 {lab=fo_ip}
+C {lab_wire.sym} 4350 -910 0 0 {name=l214 sig_type=std_logic lab=fo_ip}
+N 4520 -910 4650 -910 {lab=fm_ip}
+N 4650 -910 4780 -910 {lab=fm_ip}
+C {lab_wire.sym} 4650 -910 0 0 {name=l401 sig_type=std_logic lab=fm_ip}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -970 0 0 {name=Mdp_ip l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 -1000 0 0 {name=l402 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4820 -970 0 1 {name=l403 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -850 0 0 {name=Mdn_ip l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 -850 0 1 {name=l404 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4820 -820 0 0 {name=l405 sig_type=std_logic lab=vss}
+N 4780 -970 4780 -910 {lab=fm_ip}
+N 4780 -910 4780 -850 {lab=fm_ip}
+N 4820 -940 4820 -910 {lab=lip}
+N 4820 -910 4820 -880 {lab=lip}
+N 4820 -910 4900 -910 {lab=lip}
+T {each gate AC coupled and held at its own
+replica, so the first stage carries about
+50 uA at the crossing; three inversions,
+so lip is taken from mn} 5000 -1000 0 0 0.2 0.2 {}
+T {55 fF and 10 kohm, 0.55 ns:
+0.9 of the latch swing on each gate} 3940 -760 0 0 0.2 0.2 {}
+T {2/4 um first stage, a 2/4 um inverter to
+restore full levels at ss, 85 C and 1.08 V,
+then 4/8 um for the 40 fF line and the
+coupling to the quads} 5000 -870 0 0 0.2 0.2 {}
+T {I driver, lin} 3940 -680 0 0 0.3 0.3 {}
+C {lab_pin.sym} 3940 -510 0 0 {name=l215 sig_type=std_logic lab=mp}
+N 3940 -510 3960 -510 {lab=mp}
+N 3960 -510 3960 -570 {lab=mp}
+N 3960 -510 3960 -450 {lab=mp}
+N 3960 -570 3970 -570 {lab=mp}
+N 3960 -450 3970 -450 {lab=mp}
+C {sg13g2_pr/cap_cmim.sym} 4000 -570 3 0 {name=Cp_in w=6u l=6u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 4000 -450 3 0 {name=Cn_in w=6u l=6u model=cap_cmim spiceprefix=X m=1}
+N 4030 -570 4100 -570 {lab=gp_in}
+N 4100 -570 4180 -570 {lab=gp_in}
+N 4030 -450 4100 -450 {lab=gn_in}
+N 4100 -450 4180 -450 {lab=gn_in}
+C {sg13g2_pr/rppd.sym} 4100 -600 0 0 {name=Rp_in w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4100 -630 0 0 {name=l216 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/rppd.sym} 4100 -420 0 0 {name=Rn_in w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4100 -390 0 0 {name=l217 sig_type=std_logic lab=vbn}
+C {lab_wire.sym} 4150 -570 0 0 {name=l218 sig_type=std_logic lab=gp_in}
+C {lab_wire.sym} 4150 -450 0 0 {name=l219 sig_type=std_logic lab=gn_in}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -570 0 0 {name=Mfp_in l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 -600 0 0 {name=l220 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4220 -570 0 1 {name=l221 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -450 0 0 {name=Mfn_in l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 -450 0 1 {name=l222 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4220 -420 0 0 {name=l223 sig_type=std_logic lab=vss}
+N 4220 -540 4220 -510 {lab=fo_in}
+N 4220 -510 4220 -480 {lab=fo_in}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -570 0 0 {name=Mmp_in l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 -600 0 0 {name=l224 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4520 -570 0 1 {name=l225 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -450 0 0 {name=Mmn_in l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 -450 0 1 {name=l226 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4520 -420 0 0 {name=l227 sig_type=std_logic lab=vss}
+N 4520 -540 4520 -510 {lab=fm_in}
+N 4520 -510 4520 -480 {lab=fm_in}
+N 4480 -570 4480 -510 {lab=fo_in}
+N 4480 -510 4480 -450 {lab=fo_in}
+N 4220 -510 4350 -510 {lab=fo_in}
+N 4350 -510 4480 -510 {lab=fo_in}
+C {lab_wire.sym} 4350 -510 0 0 {name=l228 sig_type=std_logic lab=fo_in}
+N 4520 -510 4650 -510 {lab=fm_in}
+N 4650 -510 4780 -510 {lab=fm_in}
+C {lab_wire.sym} 4650 -510 0 0 {name=l406 sig_type=std_logic lab=fm_in}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -570 0 0 {name=Mdp_in l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 -600 0 0 {name=l407 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4820 -570 0 1 {name=l408 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -450 0 0 {name=Mdn_in l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 -450 0 1 {name=l409 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4820 -420 0 0 {name=l410 sig_type=std_logic lab=vss}
+N 4780 -570 4780 -510 {lab=fm_in}
+N 4780 -510 4780 -450 {lab=fm_in}
+N 4820 -540 4820 -510 {lab=lin}
+N 4820 -510 4820 -480 {lab=lin}
+N 4820 -510 4900 -510 {lab=lin}
+T {matches the lip driver} 5000 -470 0 0 0.2 0.2 {}
+T {Q driver, lqp} 3940 -280 0 0 0.3 0.3 {}
+C {lab_pin.sym} 3940 -110 0 0 {name=l229 sig_type=std_logic lab=sn}
+N 3940 -110 3960 -110 {lab=sn}
+N 3960 -110 3960 -170 {lab=sn}
+N 3960 -110 3960 -50 {lab=sn}
+N 3960 -170 3970 -170 {lab=sn}
+N 3960 -50 3970 -50 {lab=sn}
+C {sg13g2_pr/cap_cmim.sym} 4000 -170 3 0 {name=Cp_qp w=6u l=6u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 4000 -50 3 0 {name=Cn_qp w=6u l=6u model=cap_cmim spiceprefix=X m=1}
+N 4030 -170 4100 -170 {lab=gp_qp}
+N 4100 -170 4180 -170 {lab=gp_qp}
+N 4030 -50 4100 -50 {lab=gn_qp}
+N 4100 -50 4180 -50 {lab=gn_qp}
+C {sg13g2_pr/rppd.sym} 4100 -200 0 0 {name=Rp_qp w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4100 -230 0 0 {name=l230 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/rppd.sym} 4100 -20 0 0 {name=Rn_qp w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4100 10 0 0 {name=l231 sig_type=std_logic lab=vbn}
+C {lab_wire.sym} 4150 -170 0 0 {name=l232 sig_type=std_logic lab=gp_qp}
+C {lab_wire.sym} 4150 -50 0 0 {name=l233 sig_type=std_logic lab=gn_qp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -170 0 0 {name=Mfp_qp l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 -200 0 0 {name=l234 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4220 -170 0 1 {name=l235 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -50 0 0 {name=Mfn_qp l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 -50 0 1 {name=l236 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4220 -20 0 0 {name=l237 sig_type=std_logic lab=vss}
+N 4220 -140 4220 -110 {lab=fo_qp}
+N 4220 -110 4220 -80 {lab=fo_qp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -170 0 0 {name=Mmp_qp l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 -200 0 0 {name=l238 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4520 -170 0 1 {name=l239 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -50 0 0 {name=Mmn_qp l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 -50 0 1 {name=l240 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4520 -20 0 0 {name=l241 sig_type=std_logic lab=vss}
+N 4520 -140 4520 -110 {lab=fm_qp}
+N 4520 -110 4520 -80 {lab=fm_qp}
+N 4480 -170 4480 -110 {lab=fo_qp}
+N 4480 -110 4480 -50 {lab=fo_qp}
+N 4220 -110 4350 -110 {lab=fo_qp}
+N 4350 -110 4480 -110 {lab=fo_qp}
+C {lab_wire.sym} 4350 -110 0 0 {name=l242 sig_type=std_logic lab=fo_qp}
+N 4520 -110 4650 -110 {lab=fm_qp}
+N 4650 -110 4780 -110 {lab=fm_qp}
+C {lab_wire.sym} 4650 -110 0 0 {name=l411 sig_type=std_logic lab=fm_qp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -170 0 0 {name=Mdp_qp l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 -200 0 0 {name=l412 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4820 -170 0 1 {name=l413 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -50 0 0 {name=Mdn_qp l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 -50 0 1 {name=l414 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4820 -20 0 0 {name=l415 sig_type=std_logic lab=vss}
+N 4780 -170 4780 -110 {lab=fm_qp}
+N 4780 -110 4780 -50 {lab=fm_qp}
+N 4820 -140 4820 -110 {lab=lqp}
+N 4820 -110 4820 -80 {lab=lqp}
+N 4820 -110 4900 -110 {lab=lqp}
+T {matches the lip driver} 5000 -70 0 0 0.2 0.2 {}
+T {Q driver, lqn} 3940 120 0 0 0.3 0.3 {}
+C {lab_pin.sym} 3940 290 0 0 {name=l243 sig_type=std_logic lab=sp}
+N 3940 290 3960 290 {lab=sp}
+N 3960 290 3960 230 {lab=sp}
+N 3960 290 3960 350 {lab=sp}
+N 3960 230 3970 230 {lab=sp}
+N 3960 350 3970 350 {lab=sp}
+C {sg13g2_pr/cap_cmim.sym} 4000 230 3 0 {name=Cp_qn w=6u l=6u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 4000 350 3 0 {name=Cn_qn w=6u l=6u model=cap_cmim spiceprefix=X m=1}
+N 4030 230 4100 230 {lab=gp_qn}
+N 4100 230 4180 230 {lab=gp_qn}
+N 4030 350 4100 350 {lab=gn_qn}
+N 4100 350 4180 350 {lab=gn_qn}
+C {sg13g2_pr/rppd.sym} 4100 200 0 0 {name=Rp_qn w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4100 170 0 0 {name=l244 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/rppd.sym} 4100 380 0 0 {name=Rn_qn w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4100 410 0 0 {name=l245 sig_type=std_logic lab=vbn}
+C {lab_wire.sym} 4150 230 0 0 {name=l246 sig_type=std_logic lab=gp_qn}
+C {lab_wire.sym} 4150 350 0 0 {name=l247 sig_type=std_logic lab=gn_qn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 230 0 0 {name=Mfp_qn l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 200 0 0 {name=l248 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4220 230 0 1 {name=l249 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 350 0 0 {name=Mfn_qn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 350 0 1 {name=l250 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4220 380 0 0 {name=l251 sig_type=std_logic lab=vss}
+N 4220 260 4220 290 {lab=fo_qn}
+N 4220 290 4220 320 {lab=fo_qn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 230 0 0 {name=Mmp_qn l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 200 0 0 {name=l252 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4520 230 0 1 {name=l253 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 350 0 0 {name=Mmn_qn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 350 0 1 {name=l254 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4520 380 0 0 {name=l255 sig_type=std_logic lab=vss}
+N 4520 260 4520 290 {lab=fm_qn}
+N 4520 290 4520 320 {lab=fm_qn}
+N 4480 230 4480 290 {lab=fo_qn}
+N 4480 290 4480 350 {lab=fo_qn}
+N 4220 290 4350 290 {lab=fo_qn}
+N 4350 290 4480 290 {lab=fo_qn}
+C {lab_wire.sym} 4350 290 0 0 {name=l256 sig_type=std_logic lab=fo_qn}
+N 4520 290 4650 290 {lab=fm_qn}
+N 4650 290 4780 290 {lab=fm_qn}
+C {lab_wire.sym} 4650 290 0 0 {name=l416 sig_type=std_logic lab=fm_qn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 230 0 0 {name=Mdp_qn l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 200 0 0 {name=l417 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4820 230 0 1 {name=l418 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 350 0 0 {name=Mdn_qn l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 350 0 1 {name=l419 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4820 380 0 0 {name=l420 sig_type=std_logic lab=vss}
+N 4780 230 4780 290 {lab=fm_qn}
+N 4780 290 4780 350 {lab=fm_qn}
+N 4820 260 4820 290 {lab=lqn}
+N 4820 290 4820 320 {lab=lqn}
+N 4820 290 4900 290 {lab=lqn}
+T {matches the lip driver} 5000 330 0 0 0.2 0.2 {}
 
-T {Q buffer, matches the I buffer} 3440 -320 0 0 0.3 0.3 {}
-C {lab_pin.sym} 3400 -70 0 0 {name=l83 sig_type=std_logic lab=sp}
-C {sg13g2_pr/cap_cmim.sym} 3430 -70 3 0 {name=Caq1 w=12u l=12u model=cap_cmim spiceprefix=X m=1}
-N 3460 -70 3500 -70 {lab=gqp}
-C {lab_wire.sym} 3480 -70 0 0 {name=l97 sig_type=std_logic lab=gqp}
-N 3500 -70 3540 -70 {lab=gqp}
-N 3500 -110 3500 -70 {lab=gqp}
-C {sg13g2_pr/rppd.sym} 3500 -140 0 0 {name=Raq1 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3500 -170 0 0 {name=l84 sig_type=std_logic lab=vbb}
-C {lab_pin.sym} 3860 -70 0 1 {name=l85 sig_type=std_logic lab=sn}
-C {sg13g2_pr/cap_cmim.sym} 3830 -70 1 0 {name=Caq2 w=12u l=12u model=cap_cmim spiceprefix=X m=1}
-N 3800 -70 3780 -70 {lab=gqn}
-C {lab_wire.sym} 3760 -70 0 0 {name=l98 sig_type=std_logic lab=gqn}
-N 3780 -70 3740 -70 {lab=gqn}
-N 3780 -110 3780 -70 {lab=gqn}
-C {sg13g2_pr/rppd.sym} 3780 -140 0 0 {name=Raq2 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3780 -170 0 0 {name=l86 sig_type=std_logic lab=vbb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3560 -70 0 0 {name=Bq1 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3580 -70 0 1 {name=l87 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3720 -70 0 1 {name=Bq2 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3700 -70 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 3580 -200 0 0 {name=Rbq2 w=1u l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3580 -230 0 0 {name=l89 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 3700 -200 0 0 {name=Rbq1 w=1u l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3700 -230 0 0 {name=l90 sig_type=std_logic lab=vdd}
-N 3580 -170 3580 -140 {lab=lqn}
-N 3580 -140 3580 -100 {lab=lqn}
-N 3580 -140 3540 -140 {lab=lqn}
-N 3700 -170 3700 -140 {lab=lqp}
-N 3700 -140 3700 -100 {lab=lqp}
-N 3700 -140 3740 -140 {lab=lqp}
-N 3580 -40 3580 0 {lab=bq}
-N 3700 -40 3700 0 {lab=bq}
-N 3580 0 3640 0 {lab=bq}
-N 3640 0 3700 0 {lab=bq}
-N 3640 0 3640 70 {lab=bq}
-C {lab_wire.sym} 3640 30 0 0 {name=l91 sig_type=std_logic lab=bq}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3620 100 0 0 {name=Bqt l=0.26u w=162u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3640 130 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3640 100 0 1 {name=l93 sig_type=std_logic lab=vss}
-N 3580 100 3600 100 {lab=vtq}
-C {lab_pin.sym} 3580 100 0 0 {name=l94 sig_type=std_logic lab=vtq}
-
-T {estimated wire loads, until the cell is drawn} 1960 60 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1960 180 0 0 {name=Cwmp model=cparasitic C=10f spiceprefix=X}
-N 1960 150 1960 120 {lab=mp}
-C {lab_pin.sym} 1960 120 0 0 {name=l100 sig_type=std_logic lab=mp}
-N 1960 210 1960 240 {lab=vss}
-C {lab_pin.sym} 1960 240 0 0 {name=l101 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2060 180 0 0 {name=Cwmn model=cparasitic C=10f spiceprefix=X}
-N 2060 150 2060 120 {lab=mn}
-C {lab_pin.sym} 2060 120 0 0 {name=l102 sig_type=std_logic lab=mn}
-N 2060 210 2060 240 {lab=vss}
-C {lab_pin.sym} 2060 240 0 0 {name=l103 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2160 180 0 0 {name=Cwsp model=cparasitic C=10f spiceprefix=X}
-N 2160 150 2160 120 {lab=sp}
-C {lab_pin.sym} 2160 120 0 0 {name=l104 sig_type=std_logic lab=sp}
-N 2160 210 2160 240 {lab=vss}
-C {lab_pin.sym} 2160 240 0 0 {name=l105 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2260 180 0 0 {name=Cwsn model=cparasitic C=10f spiceprefix=X}
-N 2260 150 2260 120 {lab=sn}
-C {lab_pin.sym} 2260 120 0 0 {name=l106 sig_type=std_logic lab=sn}
-N 2260 210 2260 240 {lab=vss}
-C {lab_pin.sym} 2260 240 0 0 {name=l107 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2360 180 0 0 {name=Cwckp model=cparasitic C=10f spiceprefix=X}
-N 2360 150 2360 120 {lab=ckp}
-C {lab_pin.sym} 2360 120 0 0 {name=l108 sig_type=std_logic lab=ckp}
-N 2360 210 2360 240 {lab=vss}
-C {lab_pin.sym} 2360 240 0 0 {name=l109 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2460 180 0 0 {name=Cwckn model=cparasitic C=10f spiceprefix=X}
-N 2460 150 2460 120 {lab=ckn}
-C {lab_pin.sym} 2460 120 0 0 {name=l110 sig_type=std_logic lab=ckn}
-N 2460 210 2460 240 {lab=vss}
-C {lab_pin.sym} 2460 240 0 0 {name=l111 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2560 180 0 0 {name=Cwtm model=cparasitic C=5f spiceprefix=X}
-N 2560 150 2560 120 {lab=tm}
-C {lab_pin.sym} 2560 120 0 0 {name=l112 sig_type=std_logic lab=tm}
-N 2560 210 2560 240 {lab=vss}
-C {lab_pin.sym} 2560 240 0 0 {name=l113 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2660 180 0 0 {name=Cwhm model=cparasitic C=5f spiceprefix=X}
-N 2660 150 2660 120 {lab=hm}
-C {lab_pin.sym} 2660 120 0 0 {name=l114 sig_type=std_logic lab=hm}
-N 2660 210 2660 240 {lab=vss}
-C {lab_pin.sym} 2660 240 0 0 {name=l115 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2760 180 0 0 {name=Cwts model=cparasitic C=5f spiceprefix=X}
-N 2760 150 2760 120 {lab=ts}
-C {lab_pin.sym} 2760 120 0 0 {name=l116 sig_type=std_logic lab=ts}
-N 2760 210 2760 240 {lab=vss}
-C {lab_pin.sym} 2760 240 0 0 {name=l117 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2860 180 0 0 {name=Cwhs model=cparasitic C=5f spiceprefix=X}
-N 2860 150 2860 120 {lab=hs}
-C {lab_pin.sym} 2860 120 0 0 {name=l118 sig_type=std_logic lab=hs}
-N 2860 210 2860 240 {lab=vss}
-C {lab_pin.sym} 2860 240 0 0 {name=l119 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2960 180 0 0 {name=Cwgip model=cparasitic C=5f spiceprefix=X}
-N 2960 150 2960 120 {lab=gip}
-C {lab_pin.sym} 2960 120 0 0 {name=l120 sig_type=std_logic lab=gip}
-N 2960 210 2960 240 {lab=vss}
-C {lab_pin.sym} 2960 240 0 0 {name=l121 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3060 180 0 0 {name=Cwgin model=cparasitic C=5f spiceprefix=X}
-N 3060 150 3060 120 {lab=gin}
-C {lab_pin.sym} 3060 120 0 0 {name=l122 sig_type=std_logic lab=gin}
-N 3060 210 3060 240 {lab=vss}
-C {lab_pin.sym} 3060 240 0 0 {name=l123 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3160 180 0 0 {name=Cwgqp model=cparasitic C=5f spiceprefix=X}
-N 3160 150 3160 120 {lab=gqp}
-C {lab_pin.sym} 3160 120 0 0 {name=l124 sig_type=std_logic lab=gqp}
-N 3160 210 3160 240 {lab=vss}
-C {lab_pin.sym} 3160 240 0 0 {name=l125 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3260 180 0 0 {name=Cwgqn model=cparasitic C=5f spiceprefix=X}
-N 3260 150 3260 120 {lab=gqn}
-C {lab_pin.sym} 3260 120 0 0 {name=l126 sig_type=std_logic lab=gqn}
-N 3260 210 3260 240 {lab=vss}
-C {lab_pin.sym} 3260 240 0 0 {name=l127 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3360 180 0 0 {name=Cwlip model=cparasitic C=5f spiceprefix=X}
-N 3360 150 3360 120 {lab=lip}
-C {lab_pin.sym} 3360 120 0 0 {name=l128 sig_type=std_logic lab=lip}
-N 3360 210 3360 240 {lab=vss}
-C {lab_pin.sym} 3360 240 0 0 {name=l129 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3460 180 0 0 {name=Cwlin model=cparasitic C=5f spiceprefix=X}
-N 3460 150 3460 120 {lab=lin}
-C {lab_pin.sym} 3460 120 0 0 {name=l130 sig_type=std_logic lab=lin}
-N 3460 210 3460 240 {lab=vss}
-C {lab_pin.sym} 3460 240 0 0 {name=l131 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3560 180 0 0 {name=Cwlqp model=cparasitic C=5f spiceprefix=X}
-N 3560 150 3560 120 {lab=lqp}
-C {lab_pin.sym} 3560 120 0 0 {name=l132 sig_type=std_logic lab=lqp}
-N 3560 210 3560 240 {lab=vss}
-C {lab_pin.sym} 3560 240 0 0 {name=l133 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3660 180 0 0 {name=Cwlqn model=cparasitic C=5f spiceprefix=X}
-N 3660 150 3660 120 {lab=lqn}
-C {lab_pin.sym} 3660 120 0 0 {name=l134 sig_type=std_logic lab=lqn}
-N 3660 210 3660 240 {lab=vss}
-C {lab_pin.sym} 3660 240 0 0 {name=l135 sig_type=std_logic lab=vss}
+T {estimated wire loads, until the cell is drawn} 1960 460 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 1960 580 0 0 {name=Cwmp model=cparasitic C=10f spiceprefix=X}
+N 1960 550 1960 520 {lab=mp}
+C {lab_pin.sym} 1960 520 0 0 {name=l100 sig_type=std_logic lab=mp}
+N 1960 610 1960 640 {lab=vss}
+C {lab_pin.sym} 1960 640 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2060 580 0 0 {name=Cwmn model=cparasitic C=10f spiceprefix=X}
+N 2060 550 2060 520 {lab=mn}
+C {lab_pin.sym} 2060 520 0 0 {name=l102 sig_type=std_logic lab=mn}
+N 2060 610 2060 640 {lab=vss}
+C {lab_pin.sym} 2060 640 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2160 580 0 0 {name=Cwsp model=cparasitic C=10f spiceprefix=X}
+N 2160 550 2160 520 {lab=sp}
+C {lab_pin.sym} 2160 520 0 0 {name=l104 sig_type=std_logic lab=sp}
+N 2160 610 2160 640 {lab=vss}
+C {lab_pin.sym} 2160 640 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2260 580 0 0 {name=Cwsn model=cparasitic C=10f spiceprefix=X}
+N 2260 550 2260 520 {lab=sn}
+C {lab_pin.sym} 2260 520 0 0 {name=l106 sig_type=std_logic lab=sn}
+N 2260 610 2260 640 {lab=vss}
+C {lab_pin.sym} 2260 640 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2360 580 0 0 {name=Cwckp model=cparasitic C=10f spiceprefix=X}
+N 2360 550 2360 520 {lab=ckp}
+C {lab_pin.sym} 2360 520 0 0 {name=l108 sig_type=std_logic lab=ckp}
+N 2360 610 2360 640 {lab=vss}
+C {lab_pin.sym} 2360 640 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2460 580 0 0 {name=Cwckn model=cparasitic C=10f spiceprefix=X}
+N 2460 550 2460 520 {lab=ckn}
+C {lab_pin.sym} 2460 520 0 0 {name=l110 sig_type=std_logic lab=ckn}
+N 2460 610 2460 640 {lab=vss}
+C {lab_pin.sym} 2460 640 0 0 {name=l111 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2560 580 0 0 {name=Cwtm model=cparasitic C=5f spiceprefix=X}
+N 2560 550 2560 520 {lab=tm}
+C {lab_pin.sym} 2560 520 0 0 {name=l112 sig_type=std_logic lab=tm}
+N 2560 610 2560 640 {lab=vss}
+C {lab_pin.sym} 2560 640 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2660 580 0 0 {name=Cwhm model=cparasitic C=5f spiceprefix=X}
+N 2660 550 2660 520 {lab=hm}
+C {lab_pin.sym} 2660 520 0 0 {name=l114 sig_type=std_logic lab=hm}
+N 2660 610 2660 640 {lab=vss}
+C {lab_pin.sym} 2660 640 0 0 {name=l115 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2760 580 0 0 {name=Cwts model=cparasitic C=5f spiceprefix=X}
+N 2760 550 2760 520 {lab=ts}
+C {lab_pin.sym} 2760 520 0 0 {name=l116 sig_type=std_logic lab=ts}
+N 2760 610 2760 640 {lab=vss}
+C {lab_pin.sym} 2760 640 0 0 {name=l117 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2860 580 0 0 {name=Cwhs model=cparasitic C=5f spiceprefix=X}
+N 2860 550 2860 520 {lab=hs}
+C {lab_pin.sym} 2860 520 0 0 {name=l118 sig_type=std_logic lab=hs}
+N 2860 610 2860 640 {lab=vss}
+C {lab_pin.sym} 2860 640 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3360 580 0 0 {name=Cwlip model=cparasitic C=5f spiceprefix=X}
+N 3360 550 3360 520 {lab=lip}
+C {lab_pin.sym} 3360 520 0 0 {name=l128 sig_type=std_logic lab=lip}
+N 3360 610 3360 640 {lab=vss}
+C {lab_pin.sym} 3360 640 0 0 {name=l129 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3460 580 0 0 {name=Cwlin model=cparasitic C=5f spiceprefix=X}
+N 3460 550 3460 520 {lab=lin}
+C {lab_pin.sym} 3460 520 0 0 {name=l130 sig_type=std_logic lab=lin}
+N 3460 610 3460 640 {lab=vss}
+C {lab_pin.sym} 3460 640 0 0 {name=l131 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3560 580 0 0 {name=Cwlqp model=cparasitic C=5f spiceprefix=X}
+N 3560 550 3560 520 {lab=lqp}
+C {lab_pin.sym} 3560 520 0 0 {name=l132 sig_type=std_logic lab=lqp}
+N 3560 610 3560 640 {lab=vss}
+C {lab_pin.sym} 3560 640 0 0 {name=l133 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3660 580 0 0 {name=Cwlqn model=cparasitic C=5f spiceprefix=X}
+N 3660 550 3660 520 {lab=lqn}
+C {lab_pin.sym} 3660 520 0 0 {name=l134 sig_type=std_logic lab=lqn}
+N 3660 610 3660 640 {lab=vss}
+C {lab_pin.sym} 3660 640 0 0 {name=l135 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3760 580 0 0 {name=Cwgnip model=cparasitic C=3f spiceprefix=X}
+N 3760 550 3760 520 {lab=gn_ip}
+C {lab_pin.sym} 3760 520 0 0 {name=l257 sig_type=std_logic lab=gn_ip}
+N 3760 610 3760 640 {lab=vss}
+C {lab_pin.sym} 3760 640 0 0 {name=l258 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3860 580 0 0 {name=Cwgpip model=cparasitic C=3f spiceprefix=X}
+N 3860 550 3860 520 {lab=gp_ip}
+C {lab_pin.sym} 3860 520 0 0 {name=l259 sig_type=std_logic lab=gp_ip}
+N 3860 610 3860 640 {lab=vss}
+C {lab_pin.sym} 3860 640 0 0 {name=l260 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3960 580 0 0 {name=Cwfoip model=cparasitic C=5f spiceprefix=X}
+N 3960 550 3960 520 {lab=fo_ip}
+C {lab_pin.sym} 3960 520 0 0 {name=l261 sig_type=std_logic lab=fo_ip}
+N 3960 610 3960 640 {lab=vss}
+C {lab_pin.sym} 3960 640 0 0 {name=l262 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4060 580 0 0 {name=Cwgnin model=cparasitic C=3f spiceprefix=X}
+N 4060 550 4060 520 {lab=gn_in}
+C {lab_pin.sym} 4060 520 0 0 {name=l263 sig_type=std_logic lab=gn_in}
+N 4060 610 4060 640 {lab=vss}
+C {lab_pin.sym} 4060 640 0 0 {name=l264 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4160 580 0 0 {name=Cwgpin model=cparasitic C=3f spiceprefix=X}
+N 4160 550 4160 520 {lab=gp_in}
+C {lab_pin.sym} 4160 520 0 0 {name=l265 sig_type=std_logic lab=gp_in}
+N 4160 610 4160 640 {lab=vss}
+C {lab_pin.sym} 4160 640 0 0 {name=l266 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4260 580 0 0 {name=Cwfoin model=cparasitic C=5f spiceprefix=X}
+N 4260 550 4260 520 {lab=fo_in}
+C {lab_pin.sym} 4260 520 0 0 {name=l267 sig_type=std_logic lab=fo_in}
+N 4260 610 4260 640 {lab=vss}
+C {lab_pin.sym} 4260 640 0 0 {name=l268 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4360 580 0 0 {name=Cwgnqp model=cparasitic C=3f spiceprefix=X}
+N 4360 550 4360 520 {lab=gn_qp}
+C {lab_pin.sym} 4360 520 0 0 {name=l269 sig_type=std_logic lab=gn_qp}
+N 4360 610 4360 640 {lab=vss}
+C {lab_pin.sym} 4360 640 0 0 {name=l270 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4460 580 0 0 {name=Cwgpqp model=cparasitic C=3f spiceprefix=X}
+N 4460 550 4460 520 {lab=gp_qp}
+C {lab_pin.sym} 4460 520 0 0 {name=l271 sig_type=std_logic lab=gp_qp}
+N 4460 610 4460 640 {lab=vss}
+C {lab_pin.sym} 4460 640 0 0 {name=l272 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4560 580 0 0 {name=Cwfoqp model=cparasitic C=5f spiceprefix=X}
+N 4560 550 4560 520 {lab=fo_qp}
+C {lab_pin.sym} 4560 520 0 0 {name=l273 sig_type=std_logic lab=fo_qp}
+N 4560 610 4560 640 {lab=vss}
+C {lab_pin.sym} 4560 640 0 0 {name=l274 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4660 580 0 0 {name=Cwgnqn model=cparasitic C=3f spiceprefix=X}
+N 4660 550 4660 520 {lab=gn_qn}
+C {lab_pin.sym} 4660 520 0 0 {name=l275 sig_type=std_logic lab=gn_qn}
+N 4660 610 4660 640 {lab=vss}
+C {lab_pin.sym} 4660 640 0 0 {name=l276 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4760 580 0 0 {name=Cwgpqn model=cparasitic C=3f spiceprefix=X}
+N 4760 550 4760 520 {lab=gp_qn}
+C {lab_pin.sym} 4760 520 0 0 {name=l277 sig_type=std_logic lab=gp_qn}
+N 4760 610 4760 640 {lab=vss}
+C {lab_pin.sym} 4760 640 0 0 {name=l278 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4860 580 0 0 {name=Cwfoqn model=cparasitic C=5f spiceprefix=X}
+N 4860 550 4860 520 {lab=fo_qn}
+C {lab_pin.sym} 4860 520 0 0 {name=l279 sig_type=std_logic lab=fo_qn}
+N 4860 610 4860 640 {lab=vss}
+C {lab_pin.sym} 4860 640 0 0 {name=l280 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4960 580 0 0 {name=Cwfmip model=cparasitic C=3f spiceprefix=X}
+N 4960 550 4960 520 {lab=fm_ip}
+C {lab_pin.sym} 4960 520 0 0 {name=l440 sig_type=std_logic lab=fm_ip}
+N 4960 610 4960 640 {lab=vss}
+C {lab_pin.sym} 4960 640 0 0 {name=l441 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5060 580 0 0 {name=Cwfmin model=cparasitic C=3f spiceprefix=X}
+N 5060 550 5060 520 {lab=fm_in}
+C {lab_pin.sym} 5060 520 0 0 {name=l442 sig_type=std_logic lab=fm_in}
+N 5060 610 5060 640 {lab=vss}
+C {lab_pin.sym} 5060 640 0 0 {name=l443 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5160 580 0 0 {name=Cwfmqp model=cparasitic C=3f spiceprefix=X}
+N 5160 550 5160 520 {lab=fm_qp}
+C {lab_pin.sym} 5160 520 0 0 {name=l444 sig_type=std_logic lab=fm_qp}
+N 5160 610 5160 640 {lab=vss}
+C {lab_pin.sym} 5160 640 0 0 {name=l445 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5260 580 0 0 {name=Cwfmqn model=cparasitic C=3f spiceprefix=X}
+N 5260 550 5260 520 {lab=fm_qn}
+C {lab_pin.sym} 5260 520 0 0 {name=l446 sig_type=std_logic lab=fm_qn}
+N 5260 610 5260 640 {lab=vss}
+C {lab_pin.sym} 5260 640 0 0 {name=l447 sig_type=std_logic lab=vss}
