@@ -48,6 +48,8 @@ let mpg_margin_v = abs(@n.xsat_mpg.xm.nsg13_lv_pmos[vds]) - abs(@n.xsat_mpg.xm.n
 let mpv_margin_v = abs(@n.xsat_mpv.xm.nsg13_lv_pmos[vds]) - abs(@n.xsat_mpv.xm.nsg13_lv_pmos[vdss])
 let mref_margin_v = @n.xsat_mref.xm.nsg13_lv_nmos[vds] - @n.xsat_mref.xm.nsg13_lv_nmos[vdss]
 let mbb_margin_v = @n.xsat_mbb.xm.nsg13_lv_nmos[vds] - @n.xsat_mbb.xm.nsg13_lv_nmos[vdss]
+let mcr_margin_v = @n.xsat_mcr.xm.nsg13_lv_nmos[vds] - @n.xsat_mcr.xm.nsg13_lv_nmos[vdss]
+let mpb_margin_v = abs(@n.xsat_mpb.xm.nsg13_lv_pmos[vds]) - abs(@n.xsat_mpb.xm.nsg13_lv_pmos[vdss])
 let mpc_margin_v = abs(@n.xsat_mpc.xm.nsg13_lv_pmos[vds]) - abs(@n.xsat_mpc.xm.nsg13_lv_pmos[vdss])
 let mpi_margin_v = abs(@n.xsat_mpi.xm.nsg13_lv_pmos[vds]) - abs(@n.xsat_mpi.xm.nsg13_lv_pmos[vdss])
 let mtm_margin_v = @n.xsat_mtm.xm.nsg13_lv_nmos[vds] - @n.xsat_mtm.xm.nsg13_lv_nmos[vdss]
@@ -66,10 +68,11 @@ print mq3q_margin_v mq4q_margin_v mqaq_margin_v mqbq_margin_v mspi_margin_v msni
 print mspq_margin_v msnq_margin_v mkpq_margin_v mknq_margin_v mn1_margin_v mn2_margin_v mnl_margin_v mp0_margin_v >> margins.txt
 print mpm_margin_v mpmc_margin_v mps_margin_v mpsc_margin_v mpq_margin_v mpg_margin_v mpv_margin_v mref_margin_v >> margins.txt
 print mbb_margin_v mpc_margin_v mpi_margin_v mtm_margin_v mhm_margin_v mts_margin_v mhs_margin_v >> margins.txt
+print mcr_margin_v mpb_margin_v >> margins.txt
 print md1_margin_v md2_margin_v sd1_margin_v sd2_margin_v >> margins.txt
 * Divider current set from the bias at the crossing: its replicas, the clock devices and the LO
 * drivers' first stages. The CMOS stages after them draw C V f and are left out.
-let div_replica_a = @n.xsat_mref.xm.nsg13_lv_nmos[ids] + @n.xsat_mbb.xm.nsg13_lv_nmos[ids] + abs(@n.xsat_mpc.xm.nsg13_lv_pmos[ids]) + abs(@n.xsat_mpi.xm.nsg13_lv_pmos[ids])
+let div_replica_a = @n.xsat_mref.xm.nsg13_lv_nmos[ids] + @n.xsat_mbb.xm.nsg13_lv_nmos[ids] + abs(@n.xsat_mpc.xm.nsg13_lv_pmos[ids]) + abs(@n.xsat_mpi.xm.nsg13_lv_pmos[ids]) + abs(@n.xsat_mpb.xm.nsg13_lv_pmos[ids])
 let div_clock_a = @n.xsat_mtm.xm.nsg13_lv_nmos[ids] + @n.xsat_mhm.xm.nsg13_lv_nmos[ids] + @n.xsat_mts.xm.nsg13_lv_nmos[ids] + @n.xsat_mhs.xm.nsg13_lv_nmos[ids]
 let div_first_a = @n.xsat_mfnip.xm.nsg13_lv_nmos[ids] + @n.xsat_mfnin.xm.nsg13_lv_nmos[ids] + @n.xsat_mfnqp.xm.nsg13_lv_nmos[ids] + @n.xsat_mfnqn.xm.nsg13_lv_nmos[ids]
 let div_replica_ma = div_replica_a * 1000

@@ -54,10 +54,12 @@ xsat_mpg xfe.xcore.xbias.rg xfe.xcore.xbias.pb vdd vdd psat w=100u l=1u ng=20
 xsat_mpv xfe.xcore.vcg xfe.xcore.xbias.pb vdd vdd psat w=60u l=1u ng=12
 
 * Divider: its reference and replicas, the clock devices and the latch pairs at the crossing
-xsat_mref xfe.xcore.xmix.xdiv.pref xfe.xcore.xmix.xdiv.vsfl 0 0 nsat w=5u l=0.5u ng=1
+xsat_mref xfe.xcore.xmix.xdiv.nref xfe.xcore.xmix.xdiv.vsfl 0 0 nsat w=5u l=0.5u ng=1
+xsat_mcr xfe.xcore.xmix.xdiv.pref xfe.xcore.xmix.xdiv.vcas xfe.xcore.xmix.xdiv.nref 0 nsat w=60u l=0.13u ng=10
 xsat_mbb xfe.xcore.xmix.xdiv.vbp xfe.xcore.xmix.xdiv.vsfl 0 0 nsat w=2.5u l=0.5u ng=1
-xsat_mpc xfe.xcore.xmix.xdiv.vck xfe.xcore.xmix.xdiv.pref vdd vdd psat w=4u l=0.5u ng=1
-xsat_mpi xfe.xcore.xmix.xdiv.vbn xfe.xcore.xmix.xdiv.pref vdd vdd psat w=4u l=0.5u ng=1
+xsat_mpc xfe.xcore.xmix.xdiv.vck xfe.xcore.xmix.xdiv.pref vdd vdd psat w=36.2u l=1u ng=9
+xsat_mpi xfe.xcore.xmix.xdiv.vbn xfe.xcore.xmix.xdiv.pref vdd vdd psat w=36.1u l=1u ng=9
+xsat_mpb xfe.xcore.xmix.xdiv.vcas xfe.xcore.xmix.xdiv.pref vdd vdd psat w=4u l=1u ng=1
 xsat_mtm xfe.xcore.xmix.xdiv.tm xfe.xcore.xmix.xdiv.ckp 0 0 nsat w=24u l=0.13u ng=8
 xsat_mhm xfe.xcore.xmix.xdiv.hm xfe.xcore.xmix.xdiv.ckn 0 0 nsat w=15u l=0.13u ng=5
 xsat_mts xfe.xcore.xmix.xdiv.ts xfe.xcore.xmix.xdiv.ckn 0 0 nsat w=24u l=0.13u ng=8

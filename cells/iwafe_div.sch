@@ -35,13 +35,14 @@ C {lab_pin.sym} 240 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {copy of the vsf
 replica, 50 uA} 260 20 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 -900 0 0 {name=Mpref l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -900 0 0 {name=Mpref l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 -930 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 -900 0 1 {name=l6 sig_type=std_logic lab=vdd}
-T {PMOS diode
-for the 50 uA} 100 -1060 0 0 0.2 0.2 {}
+T {1 um diode, 64 um wide
+for the cascode's room at cold} 100 -1060 0 0 0.2 0.2 {}
 N 240 -870 240 -820 {lab=pref}
-N 240 -820 240 -30 {lab=pref}
+N 240 -820 240 -230 {lab=pref}
+N 240 -170 240 -30 {lab=nref}
 N 160 -820 240 -820 {lab=pref}
 N 160 -960 160 -820 {lab=pref}
 N 160 -960 200 -960 {lab=pref}
@@ -52,8 +53,61 @@ N 380 -960 380 -900 {lab=pref}
 N 580 -960 580 -900 {lab=pref}
 C {lab_wire.sym} 290 -960 0 0 {name=l7 sig_type=std_logic lab=pref}
 
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -200 0 0 {name=Mcr l=0.13u w=60u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 -200 0 1 {name=l501 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 240 -110 0 0 {name=l502 sig_type=std_logic lab=nref}
+T {cascode, 60 um for a low Vgs,
+holds Mref's drain near 0.3 V
+whatever vdd does} 260 -230 0 0 0.2 0.2 {}
+N 100 -200 200 -200 {lab=vcas}
+N 100 -740 100 -200 {lab=vcas}
+N 20 -740 100 -740 {lab=vcas}
+C {lab_wire.sym} 100 -400 0 0 {name=l503 sig_type=std_logic lab=vcas}
+
+T {cascode bias} -40 -1010 0 0 0.2 0.2 {}
+N -20 -900 -20 -960 {lab=pref}
+N -20 -960 160 -960 {lab=pref}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -900 0 0 {name=Mpb l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -930 0 0 {name=l504 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -900 0 1 {name=l505 sig_type=std_logic lab=vdd}
+T {4 um of the mirror,
+3 uA} 40 -880 0 0 0.2 0.2 {}
+N 20 -870 20 -740 {lab=vcas}
+N 20 -740 20 -700 {lab=vcas}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -670 0 0 {name=Mcb l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -670 0 1 {name=l506 sig_type=std_logic lab=vss}
+N -20 -670 -40 -670 {lab=vcas}
+N -40 -670 -40 -740 {lab=vcas}
+N -40 -740 20 -740 {lab=vcas}
+T {4 um, near Mcr's density,
+so Mref's drain sits at ncs} 110 -690 0 0 0.2 0.2 {}
+N 20 -640 20 -610 {lab=ncs}
+N 20 -610 20 -590 {lab=ncs}
+C {lab_wire.sym} 20 -625 0 0 {name=l512 sig_type=std_logic lab=ncs}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -560 0 0 {name=Mcs l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -530 0 0 {name=l507 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -560 0 1 {name=l508 sig_type=std_logic lab=vss}
+N -20 -560 -40 -560 {lab=ncs}
+N -40 -560 -40 -610 {lab=ncs}
+N -40 -610 20 -610 {lab=ncs}
+T {4 um at 3 uA, far below Mref's
+density, so Mref's drain sits near
+0.3 V and the cascode keeps its
+room at cold} 110 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 -800 0 1 {name=Mleak l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -60 -800 0 1 {name=l509 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -100 -830 0 0 {name=l510 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -100 -800 0 0 {name=l511 sig_type=std_logic lab=vdd}
+N -100 -770 -100 -740 {lab=vcas}
+N -100 -740 -40 -740 {lab=vcas}
+T {start-up leak, 0.25 to 0.9 uA:
+vcas never rests at zero} -300 -730 0 0 0.2 0.2 {}
+
 T {clock replica} 330 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -900 0 0 {name=Mpc l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -900 0 0 {name=Mpc l=1u w=36.2u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {36.2 um at 1 um, 28.6 uA:
+1 um keeps the ratio as
+vck and vdd move} 440 -850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -930 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -900 0 1 {name=l9 sig_type=std_logic lab=vdd}
 N 420 -870 420 -760 {lab=vck}
@@ -74,7 +128,9 @@ of the clock devices, so each
 carries 0.2 mA at the crossing} 300 -600 0 0 0.2 0.2 {}
 
 T {converter tail replica} 540 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -900 0 0 {name=Mpi l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -900 0 0 {name=Mpi l=1u w=36.1u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {36.1 um at 1 um,
+28.2 uA} 640 -850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -930 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -900 0 1 {name=l15 sig_type=std_logic lab=vdd}
 N 620 -870 620 -760 {lab=vbn}
