@@ -238,3 +238,33 @@ The first short bench ran the supply ramp and the quadrature in one 90 ns transi
 the planted fault at four corners again, which came to about 53 CPU-minutes. The quadrature,
 mismatch and fault now run on the same circuit from its operating point, 20 ns a run, and the
 supply ramp runs once a corner for div_startup (startup_iq).
+
+## Divider bias current across corners
+
+The divider current set from the bias (margins_iq's div_bias_ma) must stay within 15% of its tt
+value, 0.968 mA. It misses at cold and fast, and the row iq_div_bias_current stays open. Three
+things move it. The vsf branch of the bias cell carries 53.4 uA at tt, 48.5 uA at cold (-9.3%) and
+56.7 uA at fast (+6%). The reference used to add its own Vds error on top, since Mref's drain sat
+at vdd less a PMOS Vsg (0.40 V at cold, 0.69 V at fast, against 0.45 to 0.50 V on the vsf replica).
+The clock devices then carry 21.3 times their replica's current at tt, 17.9 times at cold and 22.9
+times at fast, because their drains sit near 0.2 V at cold while the diode replica Mrc sits at 0.6 V.
+
+| attempt | reference | tt (mA) | slow | cold | fast |
+|---|---|---|---|---|---|
+| 0 | Mref straight into a 0.5 um PMOS diode | 0.970 | -17.9% | -27.9% | +20.9% |
+| 1 | Mref cascoded, its gate from one long diode fed by the mirror | 0.166 | 0.030 mA | 0.006 mA | 0.309 mA |
+| 2 | a first two-diode cascode bias with an rppd from vdd into the cascode's source, to take off a share that follows vdd | 1.188 | -16.6% | -24.2% | +15.0% |
+| 3 | Mref cascoded from a two-diode stack with a start-up leak, 1 um mirrors | 0.968 | -14.5% | -22.9% | +16.2% |
+| 4 | attempt 3 with three quarters of the reference from an NMOS on vcas into an rppd | 0.875 | -12.7% | -11.3% | +14.5% |
+
+Attempt 3 is the design. Its Mref now copies the vsf branch within 2% at every corner, and the
+replicas carry their former tt currents. Attempt 1 settled in a low-current state at every corner,
+which the two-diode stack and the leak remove. In attempt 2 the resistor's drop falls with the
+supply about as fast as the vsf branch's current does, so nothing was gained. Attempt 4 follows the
+threshold and stays within 15% of its own tt value, but it is a threshold reference rather than a
+copy of vsf, and it drives the clock devices harder at cold, where the hold clock devices fall to
+30 mV of Vds - Vdsat against the 50 mV of iq_bias_margin. With the present latch the clock devices
+reach that limit near 0.48 mA at cold, while the window needs at least that much there even with
+the other parts held within 5%, so the reference alone cannot close the row. Attempts 0 and 3 are
+from `signoff sim signoff/iwafe.toml margins_iq --corner tt,slow,cold,fast --schematic`, and the
+others from the same deck with the reference changed by hand.
