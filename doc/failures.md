@@ -290,6 +290,7 @@ and the gain at slow misses 14 dB. At 29 um the gain holds and the pair draws 0.
 the 13.5 mW budget at tt does not leave. The input stage stays at 35/0.13 um. The mirror sigmas
 come from a copy of the shares bench with the mirror's mismatch alone, and the gain and power from
 `signoff sim signoff/iwafe.toml conv_iq --corner slow,tt --schematic`, all on the first LO chain.
+
 ## Divider bias current across corners
 
 The divider current set from the bias (margins_iq's div_bias_ma) must stay within 15% of its tt
