@@ -14,10 +14,13 @@ namespace eval shares {
 
     # Device groups by cell; every device of these cells must be in one
     variable groups {
-        clock {iwafe_div {Rf Cf Mref Mpref Mpc Mrc Cck Ccp Ccn Rcp Rcn}}
+        clock {iwafe_div {Rf Cf Mref Mpref Mcr Mpb Mcb Mcs Mleak Mpc Mrc Cck Ccp Ccn Rcp Rcn}}
         latches {iwafe_div {Rm1 Rm2 Md1 Md2 Mh1 Mh2 Mhm Mtm Rs1 Rs2 Sd1 Sd2 Sh1 Sh2 Mhs Mts}}
-        buffers {iwafe_div {Mpi Mri Cti Mpq Mrq Ctq Mbb Rbb Cbb Cai1 Cai2 Rai1 Rai2 Bi1 Bi2 Rbi1 Rbi2 Bit
-            Caq1 Caq2 Raq1 Raq2 Bq1 Bq2 Rbq1 Rbq2 Bqt}}
+        drivers {iwafe_div {Mpi Mrn Cti Mbb Mrp Cbb
+            Cp_ip Cn_ip Rp_ip Rn_ip Mfp_ip Mfn_ip Mmp_ip Mmn_ip Mdp_ip Mdn_ip
+            Cp_in Cn_in Rp_in Rn_in Mfp_in Mfn_in Mmp_in Mmn_in Mdp_in Mdn_in
+            Cp_qp Cn_qp Rp_qp Rn_qp Mfp_qp Mfn_qp Mmp_qp Mmn_qp Mdp_qp Mdn_qp
+            Cp_qn Cn_qn Rp_qn Rn_qn Mfp_qn Mfn_qn Mmp_qn Mmn_qn Mdp_qn Mdn_qn}}
         quads {iwafe_iqmix {Cta Ctb Clp Cln Rlp Rln Mq1 Mq2 Mq3 Mq4 Mqa Mqb Rsa Rsb}}
         inputs {iwafe_iqmix {Cc M5 M1m Cm Rm M2m Rpa Rpb}}
         if {iwafe_iqmix {Rldp Rldn Cif} iwafe_ifbuf {Msp Mkp Msn Mkn}}

@@ -883,7 +883,7 @@ Shares of the IF phase error
 and of each group of devices alone (the other devices get mm_ok=0, the bias cell stays nominal).
 A masked device draws no number, so the groups' draws differ from the whole run's, and only their
 sigmas add in squares. The run below is on the first LO chain (12 samples, schematic leaves,
-doc/data/shares.csv):
+doc/data/shares_first_chain.csv):
 
 .. list-table::
    :header-rows: 1
