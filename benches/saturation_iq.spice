@@ -58,14 +58,14 @@ xsat_mref xfe.xcore.xmix.xdiv.pref xfe.xcore.xmix.xdiv.vsfl 0 0 nsat w=5u l=0.5u
 xsat_mbb xfe.xcore.xmix.xdiv.vbp xfe.xcore.xmix.xdiv.vsfl 0 0 nsat w=2.5u l=0.5u ng=1
 xsat_mpc xfe.xcore.xmix.xdiv.vck xfe.xcore.xmix.xdiv.pref vdd vdd psat w=4u l=0.5u ng=1
 xsat_mpi xfe.xcore.xmix.xdiv.vbn xfe.xcore.xmix.xdiv.pref vdd vdd psat w=4u l=0.5u ng=1
-xsat_mtm xfe.xcore.xmix.xdiv.tm xfe.xcore.xmix.xdiv.ckp 0 0 nsat w=24u l=0.13u ng=8
+xsat_mtm xfe.xcore.xmix.xdiv.tm xfe.xcore.xmix.xdiv.ckp 0 0 nsat w=21u l=0.13u ng=7
 xsat_mhm xfe.xcore.xmix.xdiv.hm xfe.xcore.xmix.xdiv.ckn 0 0 nsat w=15u l=0.13u ng=5
-xsat_mts xfe.xcore.xmix.xdiv.ts xfe.xcore.xmix.xdiv.ckn 0 0 nsat w=24u l=0.13u ng=8
+xsat_mts xfe.xcore.xmix.xdiv.ts xfe.xcore.xmix.xdiv.ckn 0 0 nsat w=21u l=0.13u ng=7
 xsat_mhs xfe.xcore.xmix.xdiv.hs xfe.xcore.xmix.xdiv.ckp 0 0 nsat w=15u l=0.13u ng=5
-xsat_md1 xfe.xcore.xmix.xdiv.mp xfe.xcore.xmix.xdiv.sp xfe.xcore.xmix.xdiv.tm 0 nsat w=6u l=0.13u ng=2
-xsat_md2 xfe.xcore.xmix.xdiv.mn xfe.xcore.xmix.xdiv.sn xfe.xcore.xmix.xdiv.tm 0 nsat w=6u l=0.13u ng=2
-xsat_sd1 xfe.xcore.xmix.xdiv.sn xfe.xcore.xmix.xdiv.mp xfe.xcore.xmix.xdiv.ts 0 nsat w=6u l=0.13u ng=2
-xsat_sd2 xfe.xcore.xmix.xdiv.sp xfe.xcore.xmix.xdiv.mn xfe.xcore.xmix.xdiv.ts 0 nsat w=6u l=0.13u ng=2
+xsat_md1 xfe.xcore.xmix.xdiv.mp xfe.xcore.xmix.xdiv.sp xfe.xcore.xmix.xdiv.tm 0 nsat w=12u l=0.13u ng=4
+xsat_md2 xfe.xcore.xmix.xdiv.mn xfe.xcore.xmix.xdiv.sn xfe.xcore.xmix.xdiv.tm 0 nsat w=12u l=0.13u ng=4
+xsat_sd1 xfe.xcore.xmix.xdiv.sn xfe.xcore.xmix.xdiv.mp xfe.xcore.xmix.xdiv.ts 0 nsat w=12u l=0.13u ng=4
+xsat_sd2 xfe.xcore.xmix.xdiv.sp xfe.xcore.xmix.xdiv.mn xfe.xcore.xmix.xdiv.ts 0 nsat w=12u l=0.13u ng=4
 
 * The LO drivers' first stages switch and need no margin. Their copies give the current they
 * carry from the bias at the crossing.

@@ -141,13 +141,15 @@ T {0.3 pF coupling, 10 kohm from vck:
 that of the clock replica} 1320 -60 0 0 0.2 0.2 {}
 
 T {master latch, gives I} 1960 -820 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 2000 -700 0 0 {name=Rm1 w=0.5u l=3.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 -700 0 0 {name=Rm1 w=2u l=13.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -730 0 0 {name=l35 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 2400 -700 0 0 {name=Rm2 w=0.5u l=3.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 -700 0 0 {name=Rm2 w=2u l=13.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -730 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {1.8 kohm loads set the
 swing, about 0.4 V a side
-at the on current} 2060 -790 0 0 0.2 0.2 {}
+at the on current; 2 um wide,
+since 0.5 um loads' mismatch
+moved the I/Q phase by degrees} 2060 -790 0 0 0.2 0.2 {}
 N 2000 -670 2000 -650 {lab=mp}
 N 2000 -650 2000 -600 {lab=mp}
 N 2400 -670 2400 -640 {lab=mn}
@@ -156,20 +158,23 @@ N 2000 -600 2100 -600 {lab=mp}
 N 2300 -600 2400 -600 {lab=mn}
 C {lab_wire.sym} 2050 -600 0 0 {name=l37 sig_type=std_logic lab=mp}
 C {lab_wire.sym} 2350 -600 0 0 {name=l38 sig_type=std_logic lab=mn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -570 0 0 {name=Md1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -570 0 0 {name=Md1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2000 -570 0 1 {name=l39 sig_type=std_logic lab=vss}
 N 1940 -570 1960 -570 {lab=sp}
 C {lab_pin.sym} 1940 -570 0 0 {name=l40 sig_type=std_logic lab=sp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 -570 0 1 {name=Mh1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 -570 0 1 {name=Mh1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 -570 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -570 0 0 {name=Mh2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -570 0 0 {name=Mh2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2300 -570 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2420 -570 0 1 {name=Md2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2420 -570 0 1 {name=Md2 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 -570 0 0 {name=l43 sig_type=std_logic lab=vss}
 N 2440 -570 2460 -570 {lab=sn}
 C {lab_pin.sym} 2460 -570 0 1 {name=l44 sig_type=std_logic lab=sn}
 T {data pair twice the hold
-pair, so it tracks at 4.96 GHz} 1860 -500 0 0 0.2 0.2 {}
+pair, so it tracks at 4.96 GHz;
+12 and 6 um, since the pairs'
+offsets set much of the I/Q
+phase spread at cold} 1860 -500 0 0 0.2 0.2 {}
 N 2140 -570 2180 -570 {lab=mn}
 N 2180 -570 2180 -640 {lab=mn}
 N 2180 -640 2400 -640 {lab=mn}
@@ -192,20 +197,21 @@ N 2000 -320 2000 -300 {lab=tm}
 N 2400 -540 2400 -320 {lab=tm}
 N 2400 -320 2000 -320 {lab=tm}
 C {lab_wire.sym} 2300 -320 0 0 {name=l49 sig_type=std_logic lab=tm}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -270 0 0 {name=Mtm l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -270 0 0 {name=Mtm l=0.13u w=21u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2000 -240 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2000 -270 0 1 {name=l51 sig_type=std_logic lab=vss}
 N 1940 -270 1960 -270 {lab=ckp}
 C {lab_pin.sym} 1940 -270 0 0 {name=l52 sig_type=std_logic lab=ckp}
 T {clock devices are the tails: no room
-for a sink under them at cold; 8 fingers
+for a sink under them at cold; 7 fingers
 of the clock replica for the data pair,
-5 for the hold pair, so hm keeps its Vds} 2060 -250 0 0 0.2 0.2 {}
+5 for the hold pair, so hm keeps its Vds;
+7 rather than 8 pays for the larger pairs} 2060 -250 0 0 0.2 0.2 {}
 
 T {slave latch, gives Q} 2660 -820 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 2700 -700 0 0 {name=Rs1 w=0.5u l=3.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2700 -700 0 0 {name=Rs1 w=2u l=13.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2700 -730 0 0 {name=l53 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 3100 -700 0 0 {name=Rs2 w=0.5u l=3.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3100 -700 0 0 {name=Rs2 w=2u l=13.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3100 -730 0 0 {name=l54 sig_type=std_logic lab=vdd}
 T {match Rm1 and Rm2} 2760 -790 0 0 0.2 0.2 {}
 N 2700 -670 2700 -650 {lab=sp}
@@ -216,15 +222,15 @@ N 2700 -600 2800 -600 {lab=sp}
 N 3000 -600 3100 -600 {lab=sn}
 C {lab_wire.sym} 2750 -600 0 0 {name=l55 sig_type=std_logic lab=sp}
 C {lab_wire.sym} 3050 -600 0 0 {name=l56 sig_type=std_logic lab=sn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2680 -570 0 0 {name=Sd2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2680 -570 0 0 {name=Sd2 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2700 -570 0 1 {name=l57 sig_type=std_logic lab=vss}
 N 2640 -570 2660 -570 {lab=mn}
 C {lab_pin.sym} 2640 -570 0 0 {name=l58 sig_type=std_logic lab=mn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2820 -570 0 1 {name=Sh1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2820 -570 0 1 {name=Sh1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2800 -570 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2980 -570 0 0 {name=Sh2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2980 -570 0 0 {name=Sh2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3000 -570 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3120 -570 0 1 {name=Sd1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3120 -570 0 1 {name=Sd1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3100 -570 0 0 {name=l61 sig_type=std_logic lab=vss}
 N 3140 -570 3160 -570 {lab=mp}
 C {lab_pin.sym} 3160 -570 0 1 {name=l62 sig_type=std_logic lab=mp}
@@ -251,7 +257,7 @@ N 2700 -320 2700 -300 {lab=ts}
 N 3100 -540 3100 -320 {lab=ts}
 N 3100 -320 2700 -320 {lab=ts}
 C {lab_wire.sym} 3000 -320 0 0 {name=l67 sig_type=std_logic lab=ts}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2680 -270 0 0 {name=Mts l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2680 -270 0 0 {name=Mts l=0.13u w=21u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2700 -240 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2700 -270 0 1 {name=l69 sig_type=std_logic lab=vss}
 N 2640 -270 2660 -270 {lab=ckn}
@@ -302,10 +308,10 @@ C {lab_wire.sym} 4350 -910 0 0 {name=l214 sig_type=std_logic lab=fo_ip}
 N 4520 -910 4650 -910 {lab=fm_ip}
 N 4650 -910 4780 -910 {lab=fm_ip}
 C {lab_wire.sym} 4650 -910 0 0 {name=l401 sig_type=std_logic lab=fm_ip}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -970 0 0 {name=Mdp_ip l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -970 0 0 {name=Mdp_ip l=0.13u w=7u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4820 -1000 0 0 {name=l402 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4820 -970 0 1 {name=l403 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -850 0 0 {name=Mdn_ip l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -850 0 0 {name=Mdn_ip l=0.13u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4820 -850 0 1 {name=l404 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4820 -820 0 0 {name=l405 sig_type=std_logic lab=vss}
 N 4780 -970 4780 -910 {lab=fm_ip}
@@ -321,8 +327,9 @@ T {55 fF and 10 kohm, 0.55 ns:
 0.9 of the latch swing on each gate} 3940 -760 0 0 0.2 0.2 {}
 T {2/4 um first stage, a 2/4 um inverter to
 restore full levels at ss, 85 C and 1.08 V,
-then 4/8 um for the 40 fF line and the
-coupling to the quads} 5000 -870 0 0 0.2 0.2 {}
+then 3.5/7 um for the 40 fF line and the
+coupling to the quads, the most that the
+current allows beside the larger latches} 5000 -870 0 0 0.2 0.2 {}
 T {I driver, lin} 3940 -680 0 0 0.3 0.3 {}
 C {lab_pin.sym} 3940 -510 0 0 {name=l215 sig_type=std_logic lab=mp}
 N 3940 -510 3960 -510 {lab=mp}
@@ -366,10 +373,10 @@ C {lab_wire.sym} 4350 -510 0 0 {name=l228 sig_type=std_logic lab=fo_in}
 N 4520 -510 4650 -510 {lab=fm_in}
 N 4650 -510 4780 -510 {lab=fm_in}
 C {lab_wire.sym} 4650 -510 0 0 {name=l406 sig_type=std_logic lab=fm_in}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -570 0 0 {name=Mdp_in l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -570 0 0 {name=Mdp_in l=0.13u w=7u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4820 -600 0 0 {name=l407 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4820 -570 0 1 {name=l408 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -450 0 0 {name=Mdn_in l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -450 0 0 {name=Mdn_in l=0.13u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4820 -450 0 1 {name=l409 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4820 -420 0 0 {name=l410 sig_type=std_logic lab=vss}
 N 4780 -570 4780 -510 {lab=fm_in}
@@ -421,10 +428,10 @@ C {lab_wire.sym} 4350 -110 0 0 {name=l242 sig_type=std_logic lab=fo_qp}
 N 4520 -110 4650 -110 {lab=fm_qp}
 N 4650 -110 4780 -110 {lab=fm_qp}
 C {lab_wire.sym} 4650 -110 0 0 {name=l411 sig_type=std_logic lab=fm_qp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -170 0 0 {name=Mdp_qp l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -170 0 0 {name=Mdp_qp l=0.13u w=7u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4820 -200 0 0 {name=l412 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4820 -170 0 1 {name=l413 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -50 0 0 {name=Mdn_qp l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -50 0 0 {name=Mdn_qp l=0.13u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4820 -50 0 1 {name=l414 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4820 -20 0 0 {name=l415 sig_type=std_logic lab=vss}
 N 4780 -170 4780 -110 {lab=fm_qp}
@@ -476,10 +483,10 @@ C {lab_wire.sym} 4350 290 0 0 {name=l256 sig_type=std_logic lab=fo_qn}
 N 4520 290 4650 290 {lab=fm_qn}
 N 4650 290 4780 290 {lab=fm_qn}
 C {lab_wire.sym} 4650 290 0 0 {name=l416 sig_type=std_logic lab=fm_qn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 230 0 0 {name=Mdp_qn l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 230 0 0 {name=Mdp_qn l=0.13u w=7u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4820 200 0 0 {name=l417 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4820 230 0 1 {name=l418 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 350 0 0 {name=Mdn_qn l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 350 0 0 {name=Mdn_qn l=0.13u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4820 350 0 1 {name=l419 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4820 380 0 0 {name=l420 sig_type=std_logic lab=vss}
 N 4780 230 4780 290 {lab=fm_qn}

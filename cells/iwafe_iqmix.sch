@@ -106,12 +106,13 @@ T {matches Cta} -300 -390 0 0 0.2 0.2 {}
 N -400 -340 560 -340 {lab=tb}
 
 N -440 -880 -440 -810 {lab=lop}
-C {sg13g2_pr/cap_cmim.sym} -440 -780 0 0 {name=Clp w=10u l=10u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} -440 -780 0 0 {name=Clp w=8u l=8u model=cap_cmim spiceprefix=X m=1}
 N -440 -750 -440 -720 {lab=glp}
-T {0.15 pF against the quad gates:
-about two thirds of the swing passes} -420 -870 0 0 0.2 0.2 {}
+T {0.1 pF against the quad gates:
+about 0.6 of the swing passes, and
+the driver charges less than with 0.15 pF} -420 -870 0 0 0.2 0.2 {}
 N -580 -880 -580 -730 {lab=lon}
-C {sg13g2_pr/cap_cmim.sym} -580 -700 0 0 {name=Cln w=10u l=10u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} -580 -700 0 0 {name=Cln w=8u l=8u model=cap_cmim spiceprefix=X m=1}
 N -580 -670 -580 -640 {lab=gln}
 T {matches Clp} -560 -745 0 0 0.2 0.2 {}
 
