@@ -110,7 +110,7 @@ C {sg13g2_pr/cap_cmim.sym} -440 -780 0 0 {name=Clp w=8u l=8u model=cap_cmim spic
 N -440 -750 -440 -720 {lab=glp}
 T {0.1 pF against the quad gates:
 about 0.6 of the swing passes, and
-the driver charges less than with 0.15 pF} -420 -870 0 0 0.2 0.2 {}
+the drivers stay under 3.2 mA} -420 -870 0 0 0.2 0.2 {}
 N -580 -880 -580 -730 {lab=lon}
 C {sg13g2_pr/cap_cmim.sym} -580 -700 0 0 {name=Cln w=8u l=8u model=cap_cmim spiceprefix=X m=1}
 N -580 -670 -580 -640 {lab=gln}
@@ -119,8 +119,8 @@ T {matches Clp} -560 -745 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -280 -780 0 0 {name=Rlp w=0.5u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -280 -810 0 0 {name=l10 sig_type=std_logic lab=vlo}
 N -280 -750 -280 -720 {lab=glp}
-T {2.6 kohm, 0.8 ns
-with Clp} -260 -870 0 0 0.2 0.2 {}
+T {2.6 kohm, 0.4 ns with Clp
+and the gates} -260 -870 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -280 -580 2 0 {name=Rln w=0.5u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -280 -550 0 0 {name=l11 sig_type=std_logic lab=vlo}
 N -280 -610 -280 -640 {lab=gln}
