@@ -320,3 +320,25 @@ reach that limit near 0.48 mA at cold, while the window needs at least that much
 the other parts held within 5%, so the reference alone cannot close the row. Attempts 0 and 3 are
 from `signoff sim signoff/iwafe.toml margins_iq --corner tt,slow,cold,fast --schematic`, and the
 others from the same deck with the reference changed by hand.
+
+## Gate phase of the CMOS chain under mismatch
+
+With the CMOS drivers the quad gates' phase under mismatch reached 4.60 degrees at cold against
+the bound of 3 (iq_quadrature_mismatch, 12 samples), and the IF phase 3.53 degrees. A 10 mV offset
+at tt moved the gate phase by 0.91 degrees in a latch data device, 0.62 in a first-stage NMOS and
+0.43 in a first-stage PMOS. The runs below are `signoff sim signoff/iwafe.toml lo_iq --samples 12
+--schematic` at cold, on copies of the divider.
+
+| attempt | change | most of 12 at cold (deg) | divider at tt (mA) |
+|---|---|---|---|
+| 1 | first stage four times the area at 0.26 um | the chain stopped switching (LO 0.012 V) | |
+| 2 | small cross-coupled inverters between the complementary first stages | 5.76 | 3.25 |
+| 3 | first stage twice as wide | 6.67 | 3.15 |
+| 4 | latch loads 2 um wide in place of 0.5 um | 3.61 | |
+| 5 | 4 with the data and hold pairs twice as wide | 3.04 | 3.29 |
+| 6 | 5 with the data pairs' clock devices at 7 fingers, 0.1 pF LO coupling, 3.5/7 um drivers | 2.28 | 3.15 |
+
+Attempt 2 added devices, so its samples are other draws. Alone, the mismatch of the divider's
+resistors gave 1.8 degrees rms at cold: the latch loads of 0.5 um were the largest single term,
+through the 0.01 um width mismatch. Attempt 6 is the design. It gives 1.91 degrees at slow and 2.28
+at cold, and the IF phase under mismatch at cold improved to 3.14 degrees on the schematic leaves.
