@@ -795,7 +795,10 @@ mixers, bias, LNA and buffers all on their schematics) and by hand, and reported
        the start rested on the simulator's round-off.
      - moderate
      - 2 fF more on one master output in the start-up bench, stated in the deck.
-     - startup_iq, as in Q3. Runs with the asymmetry on the other output were not made.
+     - startup_iq, as in Q3. With the 2 fF on mn in place of mp (a copy of the bench, outside
+       CI, on the second LO chain) the start took 57.65, 72.42, 74.95 and 49.21 ns at tt, slow,
+       cold and fast, the same to the printed digits as with it on mp, and the gate phase came out
+       the same, so the start does not hang on which output gets the tie-break.
    * - F5
      - The CPU budget counted only conversion transients; the 90 ns short bench at 36 runs would
        have added about 50 CPU-minutes.
