@@ -707,10 +707,10 @@ Findings of the plan's review
      - serious
      - Buffers of 1.35 mA into 520 ohm rppd with their own tail replicas, sized for the LO
        window of the plan, and the row iq_lo_swing.
-     - conv_iq: 0.57, 0.41, 0.43 and 0.63 V at tt, slow, cold and fast against at least 0.45 V,
-       so the row is missed at slow and cold and stays open (Design failures, LO swing at slow
-       and cold). The gain holds: 19.2, 15.8, 19.9 and 21.4 dB against 14 dB. At the crossings
-       (make crossings) the least is 0.40 V at ss, 1.08 V, 85 C with wcs passives.
+     - conv_iq with the first buffers: 0.57, 0.41, 0.43 and 0.63 V at tt, slow, cold and fast
+       against at least 0.45 V (Design failures, LO swing at slow and cold). With the CMOS drivers
+       of the second chain: 0.830, 0.612, 0.618 and 0.947 V, so the row is met, and the gain is
+       18.9, 16.1, 20.2 and 20.4 dB against 14 dB (The second LO chain as built).
    * - Q2
      - A copy of the degenerated quad sink has no headroom as the buffers' tail at cold.
      - serious
@@ -776,7 +776,7 @@ mixers, bias, LNA and buffers all on their schematics) and by hand, and reported
      - serious
      - The row is read at the quad gates, behind the coupling caps, which is the stricter of the
        two. The buffers were resized three times (Design failures, LO swing at slow and cold).
-     - conv_iq, as in Q1. The row stays open at slow and cold.
+     - conv_iq, as in Q1. Met with the second chain, at 0.612 V at slow and 0.618 V at cold.
    * - F2
      - The hold clock devices sat 30 mV over Vdsat at cold and 11 mV at the ss 1.08 V 85 C
        crossing with wcs passives, against 50 mV.
@@ -789,7 +789,8 @@ mixers, bias, LNA and buffers all on their schematics) and by hand, and reported
      - moderate
      - The loads went to 520 ohm at 1.35 mA, which moved the pole near 3 GHz. Faster still costs
        power that the 15 mW row at tt does not leave.
-     - conv_iq: the gain holds at every corner. The edge itself is not a row.
+     - conv_iq: the gain holds at every corner. The edge itself is not a row. The second chain's
+       CMOS drivers give 9.5 to 26.6 V/ns of differential slope at the crossing (lo_iq).
    * - F4
      - The start-up bench's 3 mV of .ic on one master output decayed before the supply was up, so
        the start rested on the simulator's round-off.
@@ -857,10 +858,12 @@ the divider and the two IF buffers, without the LNA and the coils, which are com
 lna_out is driven by a Norton source with the LNA's output impedance (266 ohm in parallel with
 9.4 nH) carrying a wanted tone at 2.40 GHz. The run starts from the operating point with the
 divider's latch set, and I and Q are compared over one IF period from 15 ns. A second window from
-11 ns moves the phase by 0.12 degrees at tt and 0.16 degrees at cold. One run takes about 14 s
-with every leaf on its schematic and about 40 s with the drawn leaves extracted, so 12 samples at
-tt and cold cost about 16 CPU-minutes. The image rejection comes from the same run's gain and
-phase errors, as for ideal combining.
+11 ns moves the phase by 0.12 degrees at tt and 0.16 degrees at cold. With the first LO chain one
+run took about 14 s with every leaf on its schematic and about 40 s with the drawn leaves
+extracted. With the second chain's CMOS drivers it takes about 65 s extracted, so 12 samples cost
+about 13 CPU-minutes a corner. The rows run at cold in CI, and the tt samples outside it, since
+CI's 200 CPU-minutes do not leave room for both. The image rejection comes from the same run's
+gain and phase errors, as for ideal combining.
 
 Before the LO chain was reworked (first buffers, 25 fF estimated LO lines), ``signoff sim
 signoff/iwafe.toml if_iq --corner tt,cold --samples 12`` gave these IF phase errors, in degrees:
@@ -1035,3 +1038,98 @@ latch output and held at replica voltages, so its current comes from the bias an
 own thresholds, then a restoring inverter and a driver into the line and a 0.15 pF coupling cap.
 Its remaining misses were the gate phase under mismatch at cold, the IF phase at cold and the
 spread of the bias-set current. It was chosen and worked on, as below.
+
+The second LO chain as built
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each of the four LO lines has its own chain after the latches. Its first stage is an inverter whose
+NMOS and PMOS gates are AC-coupled (6 um cmim) to one latch output and held through 19 um rppd at
+the voltages of two diode replicas, Mrn and Mrp, so the stage's resting current is a copy of the
+bias. A restoring inverter (4/2 um) and a driver (7/3.5 um) follow, into 40 fF of estimated line
+and 0.1 pF of coupling to the quad gates. The latches have 2 um wide rppd loads, 12 um data pairs,
+6 um hold pairs and 21 and 15 um clock devices. The divider's reference Mref copies the vsf branch
+through a cascode (Mcr), biased from a two-diode stack with a leak that starts it.
+
+The figures below are from ``signoff sim signoff/iwafe.toml BENCH`` on 2026-12-24 and 2026-12-25
+with the bias, LNA and IF buffers extracted and iwafe_div and iwafe_iqmix on their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure, bench
+     - tt
+     - slow
+     - cold
+     - fast
+   * - LO at the quad gates, lesser path (V), conv_iq
+     - 0.830
+     - 0.612
+     - 0.618
+     - 0.947
+   * - Differential slope at the crossing (V/ns), lo_iq
+     - 16.98
+     - 9.54
+     - 10.08
+     - 26.64
+   * - Divider and drivers (mA), lo_iq
+     - 3.152
+     - 2.566
+     - 2.329
+     - 3.512
+   * - Part set from the bias (mA), margins_iq
+     - 0.955
+     - 0.819 (-14.2%)
+     - 0.736 (-23.0%)
+     - 1.104 (+15.6%)
+   * - Conversion gain, lesser path (dB), conv_iq
+     - 18.88
+     - 16.13
+     - 20.15
+     - 20.36
+   * - IF phase error, nominal (deg), conv_iq
+     - 0.03
+     - 0.07
+     - 0.10
+     - 0.05
+   * - Supply power (mW), conv_iq
+     - 13.35
+     -
+     -
+     -
+   * - Start-up (ns), startup_iq
+     - 57.65
+     - 72.42
+     - 74.95
+     - 49.21
+
+The LO now holds at least 0.61 V at every corner, so iq_lo_swing is met, and the pair draws 13.35 mW
+at tt against the 13.5 mW budget. The least saturation margin is 0.057 V (Mpb, cold). The clock's
+duty error is under 0.002%.
+
+Under mismatch the chain misses. ``signoff sim signoff/iwafe.toml if_iq --corner tt,cold`` (12
+samples, the run of 2026-12-25, drawn leaves extracted) gave these IF phase errors, in degrees,
+against the first chain's above:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Corner
+     - Samples 1 to 12
+   * - tt
+     - 3.12, 1.63, 0.00, 4.40, 4.68, 2.18, 3.15, 2.55, 1.05, 1.20, 0.20, 3.32
+   * - cold
+     - 4.65, 2.53, 0.32, 7.64, 8.17, 1.53, 5.14, 3.26, 2.15, 0.28, 0.31, 6.22
+
+Eleven of the 24 samples miss 3 degrees, and the image rejection falls to 22.8 dB (cold, sample 5).
+The quad gates' phase (lo_iq, 12 samples, schematic) reaches 4.05 degrees at slow and 6.13 at cold,
+3.18 degrees rms at cold, where the first chain gave 2.25. Run again with one group's mismatch at a
+time, the cold samples put 2.29 degrees rms in the first stages' NMOS and 1.44 in the latches' data
+pairs, and less than 0.6 in every other group. The first stage switches where its NMOS and PMOS
+currents cross, and its NMOS, held near its threshold, moves that point along a latch edge of about
+4.3 V/ns. Thirteen attempts, a differential first stage among them, did not bring it down within 3.2 mA
+(Design failures, Gate phase of the CMOS chain under mismatch), so iq_quadrature_mismatch,
+iq_if_mismatch and iq_image_mismatch stay open in signoff/pending with these figures, and so does
+iq_div_bias_current (Design failures, Divider bias current across corners). The next step is a
+first stage whose switching point does not rest on one device's threshold.

@@ -6,8 +6,8 @@ Gilbert quad switches at 2.37 GHz and hands a 30 MHz differential IF to a pair o
 At typical it draws 8.9 mW and converts with 18.4 dB of voltage gain from the RF pin to the IF
 (extracted leaves). The quadrature pair, iwafe_iq, is the same LNA driving two half-current mixers
 whose LO comes from a divide-by-two on a 4.74 GHz clock, for a low-IF receiver that rejects its
-image. At typical it draws 14.7 mW and converts with 19.2 dB on each path, with the I and Q IFs
-0.08 degrees off quadrature (schematic divider and mixers, drawn leaves extracted). Every
+image. At typical it draws 13.35 mW and converts with 18.9 dB on each path, with the I and Q IFs
+0.03 degrees off quadrature (schematic divider and mixers, drawn leaves extracted). Every
 transistor is sg13_lv, the supply is 1.08 to 1.32 V and the temperature -40 to 85 C.
 
 ```
@@ -23,7 +23,8 @@ transistor is sg13_lv, the supply is 1.08 to 1.32 V and the temperature -40 to 8
  rf --Lg--> iwafe_lna --lna_out--+--> iwafe_iqmix (I) --> iwafe_ifbuf --> ifip, ifin
                                  +--> iwafe_iqmix (Q) --> iwafe_ifbuf --> ifqp, ifqn
                                         ^ lip, lin          ^ lqp, lqn (Q lags I by 90 degrees)
- lo2p, lo2n (4.74 GHz) --> iwafe_div: two CML latches, clock devices as tails, one buffer a phase
+ lo2p, lo2n (4.74 GHz) --> iwafe_div: two CML latches, clock devices as tails, then on each of
+                            the four LO lines a CMOS chain (AC-coupled first stage, inverter, driver)
 ```
 
 The four coils (Lg 6.4 nH, Ls 1.5 nH, Lin 3 nH, Ld 6.8 nH, each with a Q of 12 at 2.44 GHz) sit
@@ -69,37 +70,50 @@ comes from the bench as it was then, with means over whole IF periods.
 
 ### The quadrature pair
 
-The pair's rows are project rows of `signoff run signoff/iwafe.toml`. Its bias, LNA and IF buffer
-leaves run extracted from their layouts, and its own leaves, iwafe_iqmix and iwafe_div, on their
-schematics with estimated wire loads, since they are not drawn yet (iq_layout in signoff/pending).
-The figures below come from `signoff sim signoff/iwafe.toml BENCH` on 2026-12-24 with the design as
-committed, one bench at a time, so every figure is schematic for the two new leaves.
+The pair's rows are rows of `signoff run signoff/iwafe.toml`, the locked ones and the project's
+own. Its bias, LNA and IF buffer leaves run extracted from their layouts, and its own leaves,
+iwafe_iqmix and iwafe_div, on their schematics with estimated wire loads (40 fF on each LO line),
+since they are not drawn yet (iq_layout in signoff/pending). The figures below come from
+`signoff sim signoff/iwafe.toml BENCH` on 2026-12-25 with the design as committed, one bench at a
+time, so every figure is schematic for the two new leaves. The gate phase at slow under mismatch is
+from the same bench on 2026-12-24, on the same circuit.
 
 | parameter | conditions, bench | limit | tt | slow | cold | fast |
 |---|---|---|---|---|---|---|
-| conversion gain, lesser path (dB) | -50 dBm at 2.40 GHz, conv_iq | at least 14 | 19.22 | 15.76 | 19.94 | 21.44 |
-| IF phase error (deg) | Q against I less 90, conv_iq | at most 3 | 0.08 | 0.03 | 0.14 | 0.19 |
-| gain imbalance (dB) | conv_iq | at most 0.5 | 0.011 | 0.006 | 0.008 | 0.001 |
-| image rejection (dB), stretch | from the two above | at least 30 | 60.8 | 66.8 | 57.7 | 55.4 |
-| supply power (mW) | clock running, conv_iq | at most 15 | 14.72 | | | |
-| LO between the quad gates (V) | fundamental, lesser path, conv_iq | at least 0.45 | 0.57 | 0.41, missed | 0.43, missed | 0.63 |
-| gain change, -33 against -50 dBm (dB) | both paths, comp_iq | at most 1 | 0.046 | | | 0.085 |
+| conversion gain, lesser path (dB) | -50 dBm at 2.40 GHz, conv_iq | at least 14 | 18.88 | 16.13 | 20.15 | 20.36 |
+| IF phase error (deg) | Q against I less 90, conv_iq | at most 3 | 0.03 | 0.07 | 0.10 | 0.05 |
+| gain imbalance (dB) | conv_iq | at most 0.5 | 0.003 | 0.004 | 0.009 | 0.000 |
+| image rejection (dB), stretch | from the two above | at least 30 | 70.3 | 63.3 | 60.1 | 66.6 |
+| supply power (mW) | clock running, conv_iq | at most 15 | 13.35 | | | |
+| LO between the quad gates (V) | fundamental, lesser path, conv_iq | at least 0.45 | 0.830 | 0.612 | 0.618 | 0.947 |
+| LO slope at the crossing (V/ns) | differential, lo_iq | reported | 16.98 | 9.54 | 10.08 | 26.64 |
+| divider and LO drivers (mA) | own supply, lo_iq | reported | 3.15 | 2.57 | 2.33 | 3.51 |
+| divider current set from the bias (mA) | margins_iq | within 15% of tt (project) | 0.955 | 0.819 | 0.736, missed | 1.104, missed |
+| gain change, -33 against -50 dBm (dB) | both paths, comp_iq | at most 1 | 0.057 | | | 0.073 |
 | LNA noise figure (dB) | pair as load, nf_iq | at most 5 | 1.96 | 2.65 | 1.76 | 1.37 |
 | S11 (dB) | 2.40 to 2.48 GHz, s11_iq | at most -7 | -26.5 | -16.9 | -18.1 | -18.7 |
-| least saturation margin (V) | clock at its crossing, margins_iq | at least 0.05 | 0.087 | 0.081 | 0.074 | 0.068 |
-| quad gate phase error (deg) | short bench, lo_iq | at most 3 | 0.02 | 0.02 | 0.02 | 0.03 |
-| quad gate phase error, 12 mismatch samples (deg) | short bench, lo_iq | at most 3 | | 1.24 | 2.25 | |
-| start-up (ns) | from a 1 ns supply ramp, startup_iq | at most 100 | 48.8 | 60.6 | 67.8 | 40.4 |
+| least saturation margin (V) | clock at its crossing, margins_iq | at least 0.05 | 0.087 | 0.071 | 0.057 | 0.087 |
+| quad gate phase error (deg) | short bench, lo_iq | at most 3 | 0.02 | 0.02 | 0.05 | 0.03 |
+| quad gate phase error, 12 mismatch samples (deg) | short bench, lo_iq | at most 3 | | 4.05, missed | 6.13, missed | |
+| IF phase error, 12 mismatch samples (deg) | without the LNA, if_iq | at most 3 | 4.68 (outside CI) | | 8.17, missed | |
+| image rejection, 12 mismatch samples (dB), stretch | if_iq | at least 30 | 27.6 (outside CI) | | 22.8, missed | |
+| start-up (ns) | from a 1 ns supply ramp, startup_iq | at most 100 | 57.7 | 72.4 | 74.9 | 49.2 |
 | noise figure after ideal I/Q combining (dB), stretch | .noise estimate, nf_if_iq | at most 7 | 4.77 | 6.60 | 3.98 | 3.31 |
 
-The LO falls short of 0.45 V at slow and cold, where the rppd loads of the divider's buffers are
-lowest or the devices slowest. It stays in signoff/pending with its figures (Design failures, LO
-swing at slow and cold), while the gain holds at every corner. The noise figure after combining is an estimate from
-.noise with both quads held in each LO state (benches/nf_if_iq.sp). The planted circuit fault of
-the pair, lqp and lqn crossed into the Q mixer, puts Q 90 degrees ahead of I and fails
-iq_gate_phase on the short bench. `make divider-range` found the divider dividing at all 30 clock
-points (4.70 to 4.96 GHz, -6 to +6 dBm) at tt and at slow, with the LO at least 0.50 V at tt and
-below 0.45 V at every point at slow (doc/data/divider_range.csv).
+The LO chain is the second one: two CML latches, then on each of the four LO lines an AC-coupled
+first stage held at replica voltages, an inverter and a driver into the line and a 0.1 pF coupling
+cap. The design review (The second LO chain as built) compares it with the first chain and the
+other two candidates. It gives a near-square LO of at least 0.61 V at every corner at 13.35 mW,
+but under mismatch its first stages move the LO's crossing: the quad gates' phase, the IF phase
+and the image rejection of the 12 samples miss, and stay in signoff/pending with their figures
+(Design failures, Gate phase of the CMOS chain under mismatch). The IF rows run at cold in CI, and
+at tt outside it, since the 12 tt samples would take CI over its CPU budget. The divider current
+set from the bias spreads by -23% at cold and +16% at fast against 15% (Design failures, Divider
+bias current across corners).
+
+The noise figure after combining is an estimate from .noise with both quads held in each LO state
+(benches/nf_if_iq.sp). The planted circuit fault of the pair, lqp and lqn crossed into the Q mixer,
+puts Q 90 degrees ahead of I and fails iq_gate_phase on the short bench. DIVIDER_RANGE
 
 `signoff run signoff/iwafe_core.toml` judges the drawn core as a whole: zero DRC errors in the
 kit's KLayout deck and an LVS match for the core and each leaf, and the conversion gain of the

@@ -342,3 +342,48 @@ Attempt 2 added devices, so its samples are other draws. Alone, the mismatch of 
 resistors gave 1.8 degrees rms at cold: the latch loads of 0.5 um were the largest single term,
 through the 0.01 um width mismatch. Attempt 6 is the design. It gives 1.91 degrees at slow and 2.28
 at cold, and the IF phase under mismatch at cold improved to 3.14 degrees on the schematic leaves.
+
+Once the divider's reference gained its cascode devices, every sample drew other numbers. With the
+sizes of attempt 6 unchanged, 12 samples gave at most 4.05 degrees at slow and 6.13 at cold, 2.18,
+2.56, 0.20, 3.91, 5.62, 0.31, 3.77, 1.03, 0.98, 1.90, 2.34 and 6.13 at cold, 3.18 degrees rms. The
+2.28 of attempt 6 was a lucky draw. To find the term, the cold samples were run again with the
+mismatch of one group of the divider's devices at a time (the others and the bias cell nominal):
+
+| group | rms of 12 at cold (deg) |
+|---|---|
+| first-stage NMOS (Mfn) | 2.29 |
+| first-stage PMOS (Mfp) | 0.32 |
+| restoring inverters (Mmp, Mmn) | 0.60 |
+| drivers (Mdp, Mdn) | 0.47 |
+| first-stage coupling and bias resistors | 0.05 |
+| latch data pairs (Md1, Md2, Sd1, Sd2) | 1.44 |
+| latch hold pairs | 0.57 |
+| latch loads | 0.23 |
+| clock devices | 0.28 |
+| both half mixers | 0.23 |
+
+The first-stage NMOS carries most of it. Its gate is held near its threshold by the Mrn replica, so
+the stage switches where its NMOS and PMOS currents cross, and an NMOS offset moves that point
+along the latch's edge (about 4.3 V/ns at cold). The further attempts, on the same draws:
+
+| attempt | change | LO at slow / cold (V) | most of 12, slow / cold (deg) | divider at tt (mA) |
+|---|---|---|---|---|
+| 7 | first stage twice as wide at 0.13 um, replicas as they were (twice the current) | 0.624 / 0.648 | 2.97 / 4.90 | 3.21 |
+| 8 | 7 with the restoring inverters twice as wide | 0.638 / 0.647 | 3.85 / 5.02 | 3.37 |
+| 9 | first stage four times the area at 0.26 um, its replicas at 0.26 um, coupling caps 8.5 um square | 0.486 / 0.158 | not run | 3.10 |
+| 10 | NMOS alone four times the area at 0.26 um with its replica | 0.600 / 0.518 | not run / 6.66 | 3.14 |
+| 11 | NMOS alone four times as wide at 0.13 um with its replica | 0.422 / 0.122 | not run | 3.14 |
+| 12 | NMOS alone twice as wide, replica as it was | 0.344 / 0.092 | 4.89 / 26.3 | 3.16 |
+| 13 | a differential first stage: NMOS pair on a tail from vbn into a PMOS mirror | 0.004 / 0.003 | not run | 2.92 |
+
+More area at the same current puts the NMOS deeper into weak inversion, and at cold the chain
+stops. More current helps (attempt 7) but costs the 3.2 mA, and an NMOS stronger than its PMOS
+(attempt 12) leaves the stage's resting point at a rail. The differential stage's output rests at
+vdd less the mirror's Vsg (0.35 V at cold), below the next inverter's threshold, and slews only
+0.6 V in half an LO period. Resized (mirror 8/0.13 um, pair 8/0.13 um, twice the tail) it reached
+0.525 V at cold but 0.267 V at slow, at 3.54 mA. None of them is kept. To bring the row's rms to
+about 1 degree, the first stage would need about ten times the NMOS area at its present current, or
+a first stage whose switching point does not rest on one device's threshold. The row stays open.
+The runs are `signoff sim signoff/iwafe.toml lo_iq` (slow and cold, 12 samples, and the four
+corners without mismatch) on copies of the divider netlist, and the group runs are the same cold
+samples with mm_ok=0 on every other device.
