@@ -131,16 +131,22 @@ proc measure::read_table {path} {
 
 # Uniform resampling
 
-proc measure::resample {times values step t0 t1} {
+# Two sample lists of one waveform, checked as numbers and for equal length
+proc measure::series {times values} {
     set times [numbers $times times]
     set values [numbers $values values]
+    if {[llength $times] != [llength $values]} {
+        error "times and values differ in length ([llength $times], [llength $values])"
+    }
+    return [list $times $values]
+}
+
+proc measure::resample {times values step t0 t1} {
+    lassign [series $times $values] times values
     set step [positive $step step]
     set t0 [number $t0 t0]
     set t1 [number $t1 t1]
     set count [llength $times]
-    if {$count != [llength $values]} {
-        error "times and values differ in length ($count, [llength $values])"
-    }
     if {$count < 2} {
         error "fewer than two points to interpolate"
     }
@@ -458,14 +464,10 @@ proc measure::crossing {x y level} {
 # Every crossing of zero inside [t0, t1], as a list of time, slope and sense
 # (1 rising, -1 falling), each interpolated on its own segment
 proc measure::zero_crossings {times values t0 t1} {
-    set times [numbers $times times]
-    set values [numbers $values values]
+    lassign [series $times $values] times values
     set t0 [number $t0 t0]
     set t1 [number $t1 t1]
     set count [llength $times]
-    if {$count != [llength $values]} {
-        error "times and values differ in length ($count, [llength $values])"
-    }
     if {$t1 <= $t0} {
         error "window end $t1 is not after its start $t0"
     }
