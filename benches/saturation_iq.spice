@@ -58,7 +58,7 @@ xsat_mref xfe.xcore.xmix.xdiv.nref xfe.xcore.xmix.xdiv.vsfl 0 0 nsat w=5u l=0.5u
 xsat_mcr xfe.xcore.xmix.xdiv.pref xfe.xcore.xmix.xdiv.vcas xfe.xcore.xmix.xdiv.nref 0 nsat w=60u l=0.13u ng=10
 xsat_mbb xfe.xcore.xmix.xdiv.vbp xfe.xcore.xmix.xdiv.vsfl 0 0 nsat w=2.5u l=0.5u ng=1
 xsat_mpc xfe.xcore.xmix.xdiv.vck xfe.xcore.xmix.xdiv.pref vdd vdd psat w=36.2u l=1u ng=9
-xsat_mpi xfe.xcore.xmix.xdiv.vbn xfe.xcore.xmix.xdiv.pref vdd vdd psat w=36.1u l=1u ng=9
+xsat_mpi xfe.xcore.xmix.xdiv.vbn xfe.xcore.xmix.xdiv.vbp vdd vdd psat w=2u l=0.13u ng=1
 xsat_mpb xfe.xcore.xmix.xdiv.vcas xfe.xcore.xmix.xdiv.pref vdd vdd psat w=4u l=1u ng=1
 xsat_mtm xfe.xcore.xmix.xdiv.tm xfe.xcore.xmix.xdiv.ckp 0 0 nsat w=21u l=0.13u ng=7
 xsat_mhm xfe.xcore.xmix.xdiv.hm xfe.xcore.xmix.xdiv.ckn 0 0 nsat w=15u l=0.13u ng=5

@@ -48,9 +48,8 @@ N 160 -960 160 -820 {lab=pref}
 N 160 -960 200 -960 {lab=pref}
 N 200 -960 200 -900 {lab=pref}
 N 200 -960 380 -960 {lab=pref}
-N 380 -960 580 -960 {lab=pref}
 N 380 -960 380 -900 {lab=pref}
-N 580 -960 580 -900 {lab=pref}
+N 540 -900 580 -900 {lab=vbp}
 C {lab_wire.sym} 290 -960 0 0 {name=l7 sig_type=std_logic lab=pref}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -200 0 0 {name=Mcr l=0.13u w=60u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -127,10 +126,11 @@ T {25 uA into one 3 um finger
 of the clock devices, so each
 carries 0.2 mA at the crossing} 300 -600 0 0 0.2 0.2 {}
 
-T {converter tail replica} 540 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -900 0 0 {name=Mpi l=1u w=36.1u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {36.1 um at 1 um,
-28.2 uA} 640 -850 0 0 0.2 0.2 {}
+T {NMOS gate replica} 540 -1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -900 0 0 {name=Mpi l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 -900 0 0 {name=l700 sig_type=std_logic lab=vbp}
+T {half the first stage's PMOS,
+on vbp like it} 640 -850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -930 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -900 0 1 {name=l15 sig_type=std_logic lab=vdd}
 N 620 -870 620 -760 {lab=vbn}
@@ -147,9 +147,10 @@ C {sg13g2_pr/cap_cmim.sym} 680 -700 0 0 {name=Cti w=10u l=10u model=cap_cmim spi
 C {lab_pin.sym} 680 -670 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 -760 0 1 {name=l19 sig_type=std_logic lab=vbn}
 
-T {25 uA into a 1 um diode, the NMOS of
-the first stages sits at 50 uA
-at the latch crossing} 540 -600 0 0 0.2 0.2 {}
+T {Mpi's current into a 1 um diode. The NMOS
+bias follows the PMOS half, so at the latch
+crossing each first stage rests near its
+inverter's trip point at every corner} 540 -600 0 0 0.2 0.2 {}
 
 T {PMOS gate replica} 960 -320 0 0 0.2 0.2 {}
 N 100 0 100 100 {lab=vsfl}

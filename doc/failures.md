@@ -321,6 +321,11 @@ the other parts held within 5%, so the reference alone cannot close the row. Att
 from `signoff sim signoff/iwafe.toml margins_iq --corner tt,slow,cold,fast --schematic`, and the
 others from the same deck with the reference changed by hand.
 
+Once the LO drivers' first stages took their NMOS bias from their PMOS half (Gate phase of the CMOS
+chain under mismatch, attempt 14), the part read 0.939 mA at tt, 0.794 mA at slow (-15.5%), 0.693
+mA at cold (-26.1%) and 1.102 mA at fast (+17.4%), since the first stages now follow the vsfl copy
+through Mbb and their PMOS alone (margins_iq on the four corners).
+
 ## Gate phase of the CMOS chain under mismatch
 
 With the CMOS drivers the quad gates' phase under mismatch reached 4.60 degrees at cold against
@@ -387,3 +392,23 @@ a first stage whose switching point does not rest on one device's threshold. The
 The runs are `signoff sim signoff/iwafe.toml lo_iq` (slow and cold, 12 samples, and the four
 corners without mismatch) on copies of the divider netlist, and the group runs are the same cold
 samples with mm_ok=0 on every other device.
+
+A review of the chain then found the first stage off centre: at the latch crossing its output
+rested at 0.22 V at cold, 0.30 V at slow and 0.39 V at tt, against the restoring inverter's trip
+point near 0.54 V, because its PMOS half was biased from vsfl (Mbb into Mrp) and its NMOS half from
+pref (Mpi into Mrn), and the two did not track. Mpi now takes its gate from vbp, as half of the
+first stage's PMOS, so Mrn carries what the PMOS half does and the stage rests at 0.51, 0.51, 0.54
+and 0.52 V at tt, slow, cold and fast (margins_iq's operating point, read by hand). On the same
+draws:
+
+| attempt | change | LO at slow / cold (V) | most of 12, slow / cold (deg) | divider at tt (mA) |
+|---|---|---|---|---|
+| 14 | Mpi from vbp, 2/0.13 um (the design) | 0.611 / 0.632 | 4.07 / 5.68 | 3.15 |
+| 15 | 14 with the latches' data pairs twice as wide | 0.606 / 0.615 | 3.91 / 5.62 | 3.21 |
+| 16 | 14 with the first stage's PMOS and its replicas twice as wide | 0.526 / 0.456 | 3.57 / 5.26 | 3.15 |
+
+Centred, the stage puts less of the spread in its NMOS (0.90 degrees rms at cold against 2.29) and
+more in its PMOS (1.18) and in the latches' data pairs (2.08), so the rest is spread over many
+devices. Attempt 14 brings the cold rms from 3.18 to 2.41 degrees and three samples of 24 over the
+bound in place of seven, and it is kept. Its first stages follow the vsfl copy alone, so the
+bias-set current now spreads -15.5% at slow (Design failures, Divider bias current across corners).
