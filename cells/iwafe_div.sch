@@ -83,16 +83,16 @@ so Mref's drain sits at ncs} 110 -690 0 0 0.2 0.2 {}
 N 20 -640 20 -610 {lab=ncs}
 N 20 -610 20 -590 {lab=ncs}
 C {lab_wire.sym} 20 -625 0 0 {name=l512 sig_type=std_logic lab=ncs}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -560 0 0 {name=Mcs l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -560 0 0 {name=Mcs l=1.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 0 {name=l507 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -560 0 1 {name=l508 sig_type=std_logic lab=vss}
 N -20 -560 -40 -560 {lab=ncs}
 N -40 -560 -40 -610 {lab=ncs}
 N -40 -610 20 -610 {lab=ncs}
-T {4 um at 3 uA, far below Mref's
-density, so Mref's drain sits near
-0.3 V and the cascode keeps its
-room at cold} 110 -600 0 0 0.2 0.2 {}
+T {1.5 um long: Mref keeps 25 mV at ff,
+1.08 V, 85 C and Mpb 67 mV at cold;
+longer starves Mpb at cold, shorter
+Mref at ff} 110 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -80 -800 0 1 {name=Mleak l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -60 -800 0 1 {name=l509 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -100 -830 0 0 {name=l510 sig_type=std_logic lab=vdd}

@@ -1045,12 +1045,15 @@ The second LO chain as built
 Each of the four LO lines has its own chain after the latches. Its first stage is an inverter whose
 NMOS and PMOS gates are AC-coupled (6 um cmim) to one latch output and held through 19 um rppd at
 the voltages of two diode replicas, Mrn and Mrp, so the stage's resting current is a copy of the
-bias. A restoring inverter (4/2 um) and a driver (7/3.5 um) follow, into 40 fF of estimated line
+bias. Mrp's current comes from Mbb, a copy of the vsf branch, and Mrn's from Mpi, a PMOS on vbp at
+half the first stage's PMOS, so the NMOS half follows the PMOS half. A restoring inverter (4/2 um)
+and a driver (7/3.5 um) follow, into 40 fF of estimated line
 and 0.1 pF of coupling to the quad gates. The latches have 2 um wide rppd loads, 12 um data pairs,
 6 um hold pairs and 21 and 15 um clock devices. The divider's reference Mref copies the vsf branch
-through a cascode (Mcr), biased from a two-diode stack with a leak that starts it.
+through a cascode (Mcr), biased from a two-diode stack (Mcb, and Mcs at 1.5 um) with a leak that
+starts it.
 
-The figures below are from ``signoff sim signoff/iwafe.toml BENCH`` on 2026-12-24 and 2026-12-25
+The figures below are from ``signoff sim signoff/iwafe.toml BENCH`` on 2026-12-25
 with the bias, LNA and IF buffers extracted and iwafe_div and iwafe_iqmix on their schematics.
 
 .. list-table::
@@ -1063,48 +1066,48 @@ with the bias, LNA and IF buffers extracted and iwafe_div and iwafe_iqmix on the
      - cold
      - fast
    * - LO at the quad gates, lesser path (V), conv_iq
-     - 0.830
-     - 0.612
-     - 0.618
+     - 0.828
+     - 0.611
+     - 0.632
      - 0.947
    * - Differential slope at the crossing (V/ns), lo_iq
      - 16.98
-     - 9.54
-     - 10.08
-     - 26.64
+     - 9.39
+     - 9.73
+     - 26.62
    * - Divider and drivers (mA), lo_iq
-     - 3.152
-     - 2.566
-     - 2.329
+     - 3.146
+     - 2.557
+     - 2.334
      - 3.512
    * - Part set from the bias (mA), margins_iq
-     - 0.955
-     - 0.819 (-14.2%)
-     - 0.736 (-23.0%)
-     - 1.104 (+15.6%)
+     - 0.941
+     - 0.796 (-15.4%)
+     - 0.691 (-26.5%)
+     - 1.104 (+17.3%)
    * - Conversion gain, lesser path (dB), conv_iq
-     - 18.88
+     - 18.91
      - 16.13
-     - 20.15
-     - 20.36
+     - 20.19
+     - 20.37
    * - IF phase error, nominal (deg), conv_iq
+     - 0.02
+     - 0.08
      - 0.03
-     - 0.07
-     - 0.10
-     - 0.05
+     - 0.06
    * - Supply power (mW), conv_iq
      - 13.35
      -
      -
      -
    * - Start-up (ns), startup_iq
-     - 57.65
-     - 72.42
-     - 74.95
-     - 49.21
+     - 55.12
+     - 70.73
+     - 76.22
+     - 46.26
 
 The LO now holds at least 0.61 V at every corner, so iq_lo_swing is met, and the pair draws 13.35 mW
-at tt against the 13.5 mW budget. The least saturation margin is 0.057 V (Mpb, cold). The clock's
+at tt against the 13.5 mW budget. The least saturation margin is 0.067 V (Mpb, cold). The clock's
 duty error is under 0.002%.
 
 Under mismatch the chain misses. ``signoff sim signoff/iwafe.toml if_iq --corner tt,cold`` (12
@@ -1118,18 +1121,86 @@ against the first chain's above:
    * - Corner
      - Samples 1 to 12
    * - tt
-     - 3.12, 1.63, 0.00, 4.40, 4.68, 2.18, 3.15, 2.55, 1.05, 1.20, 0.20, 3.32
+     - 3.19, 1.81, 0.11, 4.55, 4.69, 2.01, 3.27, 2.70, 0.95, 1.12, 0.14, 3.57
    * - cold
-     - 4.65, 2.53, 0.32, 7.64, 8.17, 1.53, 5.14, 3.26, 2.15, 0.28, 0.31, 6.22
+     - 4.77, 1.38, 0.04, 6.10, 8.05, 2.20, 4.44, 2.68, 2.43, 2.05, 1.39, 7.20
 
-Eleven of the 24 samples miss 3 degrees, and the image rejection falls to 22.8 dB (cold, sample 5).
-The quad gates' phase (lo_iq, 12 samples, schematic) reaches 4.05 degrees at slow and 6.13 at cold,
-3.18 degrees rms at cold, where the first chain gave 2.25. Run again with one group's mismatch at a
-time, the cold samples put 2.29 degrees rms in the first stages' NMOS and 1.44 in the latches' data
-pairs, and less than 0.6 in every other group. The first stage switches where its NMOS and PMOS
-currents cross, and its NMOS, held near its threshold, moves that point along a latch edge of about
-4.3 V/ns. Thirteen attempts, a differential first stage among them, did not bring it down within 3.2 mA
+Ten of the 24 samples miss 3 degrees, and the image rejection falls to 23.0 dB (cold, sample 5).
+The quad gates' phase (lo_iq, 12 samples, schematic) reaches 4.07 degrees at slow and 5.67 at cold,
+2.41 degrees rms at cold, where the first chain gave at most 2.25. Before the first stage was
+centred (R2 of the review below) it reached 6.13 degrees at cold, 3.18 rms, and run again with one
+group's mismatch at a time those samples put 2.29 degrees rms in the first stages' NMOS, which was
+held near its threshold with the stage's output resting at 0.22 V. Centred, the spread moves to
+the first stages' PMOS (1.18) and the latches' data pairs (2.08), and the IF phase hardly changes,
+because at cold the LO at the quad gates is still near a sine and its amplitude moves the IF phase
+(R3). Sixteen attempts, a differential first stage among them, did not bring it down within 3.2 mA
 (Design failures, Gate phase of the CMOS chain under mismatch), so iq_quadrature_mismatch,
 iq_if_mismatch and iq_image_mismatch stay open in signoff/pending with these figures, and so does
-iq_div_bias_current (Design failures, Divider bias current across corners). The next step is a
-first stage whose switching point does not rest on one device's threshold.
+iq_div_bias_current (Design failures, Divider bias current across corners). The next steps are
+sharper edges at the quad gates at cold and larger latch data pairs paid for by the drivers.
+
+Fresh review of the second LO chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The chain, its benches and its figures were given to a reviewer who had no part in them, with the
+specification and the plan. It ran its cases on the design before the first stage was centred,
+with signoff's benches and with copies of their decks (bias, LNA and IF buffers extracted, divider
+and mixers on their schematics), and reported these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - R1
+     - The quadrature rows under mismatch miss at cold: the gate phase reached 3.91 degrees and the
+       IF phase 4.65 and 7.64 degrees in the first four samples, and neither row was in
+       signoff/pending.
+     - high
+     - Both rows, and the image rejection beside them, are in signoff/pending with the figures of
+       the 12 samples (The second LO chain as built).
+     - lo_iq and if_iq at cold, 12 samples, in CI's configuration: at most 5.67 and 8.05 degrees.
+   * - R2
+     - The first stage rested off centre at the latch crossing, at 0.22 V at cold and 0.39 V at
+       tt against the next inverter's trip point near 0.54 V, since its PMOS half was set from
+       vsfl and its NMOS half from pref. With a weaker clock the LO collapsed: at -6 dBm the LO
+       fell to 0.196 V at slow and 0.094 V at cold (4.96 GHz), and 8 of the 30 cold points gave
+       under 0.45 V.
+     - high
+     - Mpi takes its gate from vbp as half of the first stage's PMOS, so the NMOS bias follows
+       the PMOS half. The stage now rests at 0.51 to 0.54 V at every corner.
+     - ``make divider-range`` and ``signoff sim runs/sweeps.toml divider --corner cold``:
+       DIVIDER_AFTER
+   * - R3
+     - At cold and slow the LO at the quad gates is near a sine: its slope at the crossing is 1.09
+       and 1.05 times that of a sine of the same amplitude (1.37 at tt, 1.89 at fast), with 110 ps
+       edges at the driver. So the LO amplitude still moves the IF phase, 0.041 degrees a mV at
+       cold against 0.015 at fast (10 fF more on the I quad gates).
+     - moderate
+     - None yet. Sharper edges at cold need more driver current, which the 3.2 mA does not leave.
+       The row iq_if_mismatch stays open.
+     - Copies of if_iq at cold and fast with 10 fF on the I gates, outside CI.
+   * - R4
+     - margins_iq judges the quads at the LO crossing only. While the LO runs, the conducting quad
+       device sits 0.12 V below Vdsat on average at fast and 0.025 V at tt.
+     - low
+     - None. The figures that depend on it hold at fast: 20.36 dB of gain and 0.073 dB of
+       compression. The quads' row stays a crossing figure, as its text says.
+     - conv_iq and comp_iq at fast.
+   * - R5
+     - signoff/pending, the README and doc/data/divider_range.csv still gave the first chain's
+       figures.
+     - low
+     - iq_lo_swing left signoff/pending, and the README's table and the range table were made
+       again on this chain.
+     - conv_iq at every corner, ``make divider-range``.
+
+The review also found, without a fault: the LO holds at least 0.609 V at the three crossings of
+the specification's ranges, the first stage swings 0.015 to 0.968 V at ss, 1.08 V, 85 C with the
+0 dBm clock, the LO's feedthrough to the IF at fast is 0.022 mV against a 10.6 mV IF, the start at
+cold takes 74.9 ns and does not rest on the bench's 2 fF tie-break (75.4 ns without it), and the
+divider divides at 4.70 GHz and -6 dBm at fast, where it free-runs at 3.1 GHz.

@@ -7,7 +7,7 @@ At typical it draws 8.9 mW and converts with 18.4 dB of voltage gain from the RF
 (extracted leaves). The quadrature pair, iwafe_iq, is the same LNA driving two half-current mixers
 whose LO comes from a divide-by-two on a 4.74 GHz clock, for a low-IF receiver that rejects its
 image. At typical it draws 13.35 mW and converts with 18.9 dB on each path, with the I and Q IFs
-0.03 degrees off quadrature (schematic divider and mixers, drawn leaves extracted). Every
+0.02 degrees off quadrature (schematic divider and mixers, drawn leaves extracted). Every
 transistor is sg13_lv, the supply is 1.08 to 1.32 V and the temperature -40 to 85 C.
 
 ```
@@ -75,40 +75,39 @@ own. Its bias, LNA and IF buffer leaves run extracted from their layouts, and it
 iwafe_iqmix and iwafe_div, on their schematics with estimated wire loads (40 fF on each LO line),
 since they are not drawn yet (iq_layout in signoff/pending). The figures below come from
 `signoff sim signoff/iwafe.toml BENCH` on 2026-12-25 with the design as committed, one bench at a
-time, so every figure is schematic for the two new leaves. The gate phase at slow under mismatch is
-from the same bench on 2026-12-24, on the same circuit.
+time, so every figure is schematic for the two new leaves.
 
 | parameter | conditions, bench | limit | tt | slow | cold | fast |
 |---|---|---|---|---|---|---|
-| conversion gain, lesser path (dB) | -50 dBm at 2.40 GHz, conv_iq | at least 14 | 18.88 | 16.13 | 20.15 | 20.36 |
-| IF phase error (deg) | Q against I less 90, conv_iq | at most 3 | 0.03 | 0.07 | 0.10 | 0.05 |
-| gain imbalance (dB) | conv_iq | at most 0.5 | 0.003 | 0.004 | 0.009 | 0.000 |
-| image rejection (dB), stretch | from the two above | at least 30 | 70.3 | 63.3 | 60.1 | 66.6 |
+| conversion gain, lesser path (dB) | -50 dBm at 2.40 GHz, conv_iq | at least 14 | 18.91 | 16.13 | 20.19 | 20.37 |
+| IF phase error (deg) | Q against I less 90, conv_iq | at most 3 | 0.02 | 0.08 | 0.03 | 0.06 |
+| gain imbalance (dB) | conv_iq | at most 0.5 | 0.008 | 0.016 | 0.014 | 0.004 |
+| image rejection (dB), stretch | from the two above | at least 30 | 66.1 | 58.6 | 61.3 | 65.2 |
 | supply power (mW) | clock running, conv_iq | at most 15 | 13.35 | | | |
-| LO between the quad gates (V) | fundamental, lesser path, conv_iq | at least 0.45 | 0.830 | 0.612 | 0.618 | 0.947 |
-| LO slope at the crossing (V/ns) | differential, lo_iq | reported | 16.98 | 9.54 | 10.08 | 26.64 |
-| divider and LO drivers (mA) | own supply, lo_iq | reported | 3.15 | 2.57 | 2.33 | 3.51 |
-| divider current set from the bias (mA) | margins_iq | within 15% of tt (project) | 0.955 | 0.819 | 0.736, missed | 1.104, missed |
+| LO between the quad gates (V) | fundamental, lesser path, conv_iq | at least 0.45 | 0.828 | 0.611 | 0.632 | 0.947 |
+| LO slope at the crossing (V/ns) | differential, lo_iq | reported | 16.98 | 9.39 | 9.73 | 26.62 |
+| divider and LO drivers (mA) | own supply, lo_iq | reported | 3.15 | 2.56 | 2.33 | 3.51 |
+| divider current set from the bias (mA) | margins_iq | within 15% of tt (project) | 0.941 | 0.796, missed | 0.691, missed | 1.104, missed |
 | gain change, -33 against -50 dBm (dB) | both paths, comp_iq | at most 1 | 0.057 | | | 0.073 |
 | LNA noise figure (dB) | pair as load, nf_iq | at most 5 | 1.96 | 2.65 | 1.76 | 1.37 |
 | S11 (dB) | 2.40 to 2.48 GHz, s11_iq | at most -7 | -26.5 | -16.9 | -18.1 | -18.7 |
-| least saturation margin (V) | clock at its crossing, margins_iq | at least 0.05 | 0.087 | 0.071 | 0.057 | 0.087 |
+| least saturation margin (V) | clock at its crossing, margins_iq | at least 0.05 | 0.087 | 0.081 | 0.067 | 0.087 |
 | quad gate phase error (deg) | short bench, lo_iq | at most 3 | 0.02 | 0.02 | 0.05 | 0.03 |
-| quad gate phase error, 12 mismatch samples (deg) | short bench, lo_iq | at most 3 | | 4.05, missed | 6.13, missed | |
-| IF phase error, 12 mismatch samples (deg) | without the LNA, if_iq | at most 3 | 4.68 (outside CI) | | 8.17, missed | |
-| image rejection, 12 mismatch samples (dB), stretch | if_iq | at least 30 | 27.6 (outside CI) | | 22.8, missed | |
-| start-up (ns) | from a 1 ns supply ramp, startup_iq | at most 100 | 57.7 | 72.4 | 74.9 | 49.2 |
+| quad gate phase error, 12 mismatch samples (deg) | short bench, lo_iq | at most 3 | | 4.07, missed | 5.67, missed | |
+| IF phase error, 12 mismatch samples (deg) | without the LNA, if_iq | at most 3 | 4.69 (outside CI) | | 8.05, missed | |
+| image rejection, 12 mismatch samples (dB), stretch | if_iq | at least 30 | 27.6 (outside CI) | | 23.0, missed | |
+| start-up (ns) | from a 1 ns supply ramp, startup_iq | at most 100 | 55.1 | 70.7 | 76.2 | 46.3 |
 | noise figure after ideal I/Q combining (dB), stretch | .noise estimate, nf_if_iq | at most 7 | 4.77 | 6.60 | 3.98 | 3.31 |
 
 The LO chain is the second one: two CML latches, then on each of the four LO lines an AC-coupled
 first stage held at replica voltages, an inverter and a driver into the line and a 0.1 pF coupling
 cap. The design review (The second LO chain as built) compares it with the first chain and the
-other two candidates. It gives a near-square LO of at least 0.61 V at every corner at 13.35 mW,
-but under mismatch its first stages move the LO's crossing: the quad gates' phase, the IF phase
-and the image rejection of the 12 samples miss, and stay in signoff/pending with their figures
+other two candidates. It gives an LO of at least 0.61 V at every corner at 13.35 mW,
+but under mismatch the offsets of its first stages and latches move the LO's crossing, and the
+quad gates' phase, the IF phase and the image rejection of the 12 samples miss, and stay in signoff/pending with their figures
 (Design failures, Gate phase of the CMOS chain under mismatch). The IF rows run at cold in CI, and
 at tt outside it, since the 12 tt samples would take CI over its CPU budget. The divider current
-set from the bias spreads by -23% at cold and +16% at fast against 15% (Design failures, Divider
+set from the bias spreads by -15% at slow, -27% at cold and +17% at fast against 15% (Design failures, Divider
 bias current across corners).
 
 The noise figure after combining is an estimate from .noise with both quads held in each LO state

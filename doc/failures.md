@@ -322,9 +322,10 @@ from `signoff sim signoff/iwafe.toml margins_iq --corner tt,slow,cold,fast --sch
 others from the same deck with the reference changed by hand.
 
 Once the LO drivers' first stages took their NMOS bias from their PMOS half (Gate phase of the CMOS
-chain under mismatch, attempt 14), the part read 0.939 mA at tt, 0.794 mA at slow (-15.5%), 0.693
-mA at cold (-26.1%) and 1.102 mA at fast (+17.4%), since the first stages now follow the vsfl copy
-through Mbb and their PMOS alone (margins_iq on the four corners).
+chain under mismatch, attempt 14) and Mcs went to 1.5 um (Reference cascode at the ff, 1.08 V,
+85 C crossing), the part read 0.941 mA at tt, 0.796 mA at slow (-15.4%), 0.691 mA at cold (-26.5%)
+and 1.104 mA at fast (+17.3%), since the first stages now follow the vsfl copy through Mbb and
+their PMOS alone (margins_iq on the four corners).
 
 ## Gate phase of the CMOS chain under mismatch
 
@@ -412,3 +413,25 @@ more in its PMOS (1.18) and in the latches' data pairs (2.08), so the rest is sp
 devices. Attempt 14 brings the cold rms from 3.18 to 2.41 degrees and three samples of 24 over the
 bound in place of seven, and it is kept. Its first stages follow the vsfl copy alone, so the
 bias-set current now spreads -15.5% at slow (Design failures, Divider bias current across corners).
+
+## Reference cascode at the ff, 1.08 V, 85 C crossing
+
+`make crossings` found the divider's Mref 2.4 mV over Vdsat at ff, 1.08 V, 85 C with bcs passives,
+against the 50 mV of iq_bias_margin, while the four corners held at least 57 mV (Mpb at cold).
+Mref's drain sits at vcas less Mcr's Vgs, and vcas is the drop of the two-diode stack Mcb and Mcs
+at 3 uA. A longer Mcs lifts vcas, which gives Mref room at ff and hot but takes it from Mpb, whose
+drain is vcas, at cold and 1.08 V:
+
+| Mcs | Mref at the ff crossing (mV) | least of the four corners (mV) |
+|---|---|---|
+| 4/0.5 um | 2.4 | 56.7 (Mpb, cold) |
+| 4/1 um | 10.9 | 68.8 |
+| 4/1.5 um (the design) | 24.8 | 67.5 (Mpb, cold) |
+| 3/1.5 um | 47.7 | 47.4 |
+| 2/2 um | 75.8 | 10.9 |
+
+No length holds both at 50 mV, since the stack follows the NMOS threshold while the two drains
+need room that follows the supply and the PMOS. 4/1.5 um is the design. The crossing corners are
+not rows of the specification, so nothing is open in signoff/pending; the figures are from
+`signoff sim runs/crossings.toml margins_iq` and `signoff sim signoff/iwafe.toml margins_iq` on
+copies of the divider netlist.
