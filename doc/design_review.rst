@@ -1108,7 +1108,11 @@ with the bias, LNA and IF buffers extracted and iwafe_div and iwafe_iqmix on the
 
 The LO now holds at least 0.61 V at every corner, so iq_lo_swing is met, and the pair draws 13.35 mW
 at tt against the 13.5 mW budget. The least saturation margin is 0.067 V (Mpb, cold). The clock's
-duty error is under 0.002%.
+duty error is under 0.002%. At the three crossings of the specification's ranges (``make
+crossings``) the gain is at least 16.55 dB and the LO at least 0.616 V (at ss, 1.08 V, 85 C with wcs
+passives). Mref keeps only 24.8 mV over Vdsat at ff, 1.08 V, 85 C with bcs passives, against
+the 50 mV the four corners are held to (Design failures, Reference cascode at the ff, 1.08 V, 85 C
+crossing), and the pair draws 16.9 mW at ff, 1.32 V, -40 C, where the specification sets no power.
 
 Under mismatch the chain misses. ``signoff sim signoff/iwafe.toml if_iq --corner tt,cold`` (12
 samples, the run of 2026-12-25, drawn leaves extracted) gave these IF phase errors, in degrees,
@@ -1174,7 +1178,8 @@ and mixers on their schematics), and reported these.
      - Mpi takes its gate from vbp as half of the first stage's PMOS, so the NMOS bias follows
        the PMOS half. The stage now rests at 0.51 to 0.54 V at every corner.
      - ``make divider-range`` and ``signoff sim runs/sweeps.toml divider --corner cold``:
-       DIVIDER_AFTER
+       every one of the 30 points divides at tt, slow and cold, and the least LO is 0.819, 0.524
+       and 0.581 V (doc/data/divider_range.csv for tt and slow).
    * - R3
      - At cold and slow the LO at the quad gates is near a sine: its slope at the crossing is 1.09
        and 1.05 times that of a sine of the same amplitude (1.37 at tt, 1.89 at fast), with 110 ps

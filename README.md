@@ -112,7 +112,10 @@ bias current across corners).
 
 The noise figure after combining is an estimate from .noise with both quads held in each LO state
 (benches/nf_if_iq.sp). The planted circuit fault of the pair, lqp and lqn crossed into the Q mixer,
-puts Q 90 degrees ahead of I and fails iq_gate_phase on the short bench. DIVIDER_RANGE
+puts Q 90 degrees ahead of I and fails iq_gate_phase on the short bench. `make divider-range`
+found the divider dividing at all 30 clock points (4.70 to 4.96 GHz, -6 to +6 dBm) at tt and at
+slow, with the LO at least 0.819 V at tt and 0.524 V at slow (doc/data/divider_range.csv), and a
+run of the same sweep at cold gave at least 0.581 V.
 
 `signoff run signoff/iwafe_core.toml` judges the drawn core as a whole: zero DRC errors in the
 kit's KLayout deck and an LVS match for the core and each leaf, and the conversion gain of the
