@@ -1112,7 +1112,7 @@ duty error is under 0.002%. At the three crossings of the specification's ranges
 crossings``) the gain is at least 16.55 dB and the LO at least 0.616 V (at ss, 1.08 V, 85 C with wcs
 passives). Mref keeps only 24.8 mV over Vdsat at ff, 1.08 V, 85 C with bcs passives, against
 the 50 mV the four corners are held to (Design failures, Reference cascode at the ff, 1.08 V, 85 C
-crossing), and the pair draws 16.9 mW at ff, 1.32 V, -40 C, where the specification sets no power.
+crossing), and the pair draws 16.9 mW at ff, 1.32 V, -40 C (the specification sets power at typical only).
 
 Under mismatch the chain misses. ``signoff sim signoff/iwafe.toml if_iq --corner tt,cold`` (12
 samples, the run of 2026-12-25, drawn leaves extracted) gave these IF phase errors, in degrees,
