@@ -154,11 +154,12 @@ signoff/pending lists each of them with its reason.
 
 `bash .ci/run` installs what is missing, runs `make check` and ends with a line of the form
 `N passed, N failed`, after printing its wall and CPU time. On a clean clone with an empty HOME on
-an 8-core machine it ended with "325 passed, 0 failed" after 2148 s of wall time and 180 CPU-minutes.
-`signoff run signoff/iwafe.toml` ended SIGNOFF OPEN, with iq_lo_swing the one open row and all three
-planted faults caught, and `signoff run signoff/iwafe_core.toml` SIGNOFF PASS. The wall time is over
-the 30 minutes aimed at: the spec rows of the two front ends took 1495 s of it and the faults 493 s,
-while one long-running simulation outside CI shared the machine. The long sweeps are not part of CI.
+an 8-core machine it ended with "349 passed, 0 failed" after 1635 s of wall time and 162 CPU-minutes
+(2026-12-25). `signoff run signoff/iwafe.toml` ended SIGNOFF OPEN, with the rows of signoff/pending
+open (the quad gates' phase and the IF phase under mismatch, the divider's bias-set current and the
+pair's two model rows) and all three planted faults caught, and `signoff run signoff/iwafe_core.toml` SIGNOFF
+PASS. The spec rows of iwafe took 1098 s of the wall time and its faults 387 s. The long sweeps and
+the 12 IF quadrature samples at tt are not part of CI.
 
 ## Files
 
