@@ -68,6 +68,14 @@ comes from the bench as it was then, with means over whole IF periods.
 | 1 dB compression point (dBm) | available RF power, `make compression` | | -20.0 | -17.9 | | | | | extracted |
 | transistor two-tone IIP3 (dBm) | 2.40 and 2.41 GHz, `make two-tone` | | -11.7 | -8.9 | | | | | extracted |
 
+The model's LNA intercept of +1.1 dBm is uncertain by a few dB, because the LNA's cubic term moves
+its gain by only 0.02 to 0.06% at -30 dBm (design review, The Verilog-A model). The model's
+intercept of 209 mV at the RF pin at tt (datasheet, Budget against simulation) corresponds to
+about -3.6 dBm of available power a tone, so +1.1 dBm must not be used in a budget. The LO power
+is specified from -8 to +2 dBm (datasheet, Operating conditions), since the sweep's next points
+outside it give less than 14 dB of conversion gain at slow (13.73 dB at +4 dBm and 13.45 dB at
+-10 dBm, `make lo-sweep`).
+
 ### The quadrature pair
 
 The pair's rows are rows of `signoff run signoff/iwafe.toml`, the locked ones and the project's
@@ -96,8 +104,13 @@ time, so every figure is schematic for the two new leaves.
 | quad gate phase error, 12 mismatch samples (deg) | short bench, lo_iq | at most 3 | | 4.07, missed | 5.67, missed | |
 | IF phase error, 12 mismatch samples (deg) | without the LNA, if_iq | at most 3 | 4.69 (outside CI) | | 8.05, missed | |
 | image rejection, 12 mismatch samples (dB), stretch | if_iq | at least 30 | 27.6 (outside CI) | | 23.0, missed | |
-| start-up (ns) | from a 1 ns supply ramp, startup_iq | at most 100 | 55.1 | 70.7 | 76.2 | 46.3 |
+| divider start-up (ns) | from the end of a 1 ns supply ramp with the clock running, until both quad gates carry 90% of their final LO fundamental, startup_iq | at most 100 | 55.1 | 70.7 | 76.2 | 46.3 |
 | noise figure after ideal I/Q combining (dB), stretch | .noise estimate, nf_if_iq | at most 7 | 4.77 | 6.60 | 3.98 | 3.31 |
+
+The front end's gain settles later than the divider, since the LNA's gate bias charges its input
+coupling capacitor (Cblk, 5.96 pF) through Rg (10 kohm) with a time constant above 60 ns, so the
+pair's gain is not yet settled 150 ns after a 1 ns ramp at cold. No requirement bounds the time to
+receive after power-up.
 
 The LO chain is the second one: two CML latches, then on each of the four LO lines an AC-coupled
 first stage held at replica voltages, an inverter and a driver into the line and a 0.1 pF coupling

@@ -38,7 +38,7 @@ The coils are modelled with a Q of 12 at 2.44 GHz (netlist/coil.spice).
 | reference current iref (uA) | | 50 | |
 | RF input frequency (GHz) | 2.40 | | 2.48 |
 | LO frequency (GHz) | | 2.37 | |
-| LO power, available from 100 ohm, at the fundamental (dBm) | | 0 | |
+| LO power, available from 100 ohm, at the fundamental (dBm) | -8 | 0 | +2 |
 | IF load across ifp and ifn | | 2 kohm and 2 pF | |
 
 The four corners of the characteristics:
@@ -85,6 +85,11 @@ corners.
 The front-end noise figure misses its stretch bound at slow; Design failures (front-end noise
 figure at slow) has the analysis. The drawn core as a whole converts with 18.16 dB at tt and
 15.57 dB at slow (`signoff run signoff/iwafe_core.toml`, extracted core with its coils).
+
+The model's LNA intercept of +1.1 dBm is uncertain by a few dB, because the LNA's cubic term moves
+its gain by only 0.02 to 0.06% at -30 dBm (design review, The Verilog-A model). The budget table's
+intercept of 209 mV at the RF pin at tt corresponds to about -3.6 dBm of available power a tone,
+so +1.1 dBm must not be used in a budget.
 
 ## Budget against simulation
 
@@ -170,9 +175,12 @@ the cubic terms. The misses are kept in doc/data/two_tone.csv. At tt the slope f
 above -28 dBm, where higher orders set in, and at slow the lowest level had not settled in 60 ns.
 
 The nominal LO drive (0.37 V a side, +0.25 dBm on this scale) sits past the gain peak, 0.6 dB
-below it at tt and 0.2 dB at slow. Above the peak the gain falls, by 3.3 dB at +6 dBm at tt. The
-model's switching function, a tanh of the LO voltage, can only rise with LO amplitude, so the
-model holds near the nominal drive and not across this sweep.
+below it at tt and 0.2 dB at slow. Above the peak the gain falls, by 3.3 dB at +6 dBm at tt.
+The LO power range of the operating conditions, -8 to +2 dBm, spans the sweep's points at which
+slow holds the 14 dB of the conversion gain row (14.93 and 15.09 dB at its ends). The next points
+outside it fall below 14 dB at slow, to 13.73 dB at +4 dBm and 13.45 dB at -10 dBm. The model's
+switching function, a tanh of the LO voltage, can only rise with LO amplitude, so the model holds
+near the nominal drive and not across this sweep.
 
 ![gain against RF power](compression.png)
 
