@@ -168,12 +168,13 @@ signoff/pending lists each of them with its reason.
 `bash .ci/run` installs what is missing, runs `make check` and ends with a line of the form
 `N passed, N failed`, after printing its wall and CPU time. On a clean clone with an empty HOME on
 an 8-core machine it ended with "349 passed, 0 failed" after 1635 s of wall time and 162 CPU-minutes
-(2026-12-25). A later clean-clone run of the same circuits and benches, also on 8 cores, ended the
-same way but took 1854 s and 182 CPU-minutes, past the 30 minutes of wall time that CI is held to,
-so the margin on wall time is thin and moves with the host's speed. `signoff run signoff/iwafe.toml` ended SIGNOFF OPEN, with the rows of signoff/pending
+(2026-12-25). `signoff run signoff/iwafe.toml` ended SIGNOFF OPEN, with the rows of signoff/pending
 open (the quad gates' phase and the IF phase under mismatch, the divider's bias-set current and the
 pair's two model rows) and all three planted faults caught, and `signoff run signoff/iwafe_core.toml` SIGNOFF
-PASS. The spec rows of iwafe took 1098 s of the wall time and its faults 387 s. The long sweeps and
+PASS. The spec rows of iwafe took 1098 s of the wall time and its faults 387 s. A later clean-clone
+run of the same circuits and benches, also on 8 cores, ended the same way but took 1854 s and 182
+CPU-minutes (iwafe's spec rows 1225 s, its faults 452 s), past the 30 minutes of wall time that CI
+is held to, so the margin on wall time is thin and moves with the host's speed. The long sweeps and
 the 12 IF quadrature samples at tt are not part of CI.
 
 ## Files
